@@ -1,0 +1,32 @@
+* BOUND power stage and active diodes
+
+.include bound_comparator.spice
+.include bound_holdoff.spice
+
+.subckt bound_core INP INN VSTORE VDDC VSS COMP_EN IB1 IB2 IB3 TRIM_T2 TRIM_T1 TRIM_T0
+
+* Cross-coupled PMOS pair
+* L of 0.35 um keeps the off-state leakage at 1.8 V and 70 C within the reverse-current budget
+XMP1 INP INN VSTORE VSTORE sky130_fd_pr__pfet_01v8 W=10 L=0.35 nf=4 ad=0.8 as=0.9 pd=7.2 ps=9.6
+XMP2 INN INP VSTORE VSTORE sky130_fd_pr__pfet_01v8 W=10 L=0.35 nf=4 ad=0.8 as=0.9 pd=7.2 ps=9.6
+
+* Low-side switches
+* about 300 ohm at 1.5 V so that a late offset costs little reverse charge
+XMN1 INP GATE1 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=2 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XMN2 INN GATE2 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=2 ad=0.58 as=0.58 pd=4.6 ps=4.6
+
+* Active diodes
+xcomp1 INP VSS GATE1 HOLD VDDC VSS COMP_EN IB1 TRIM_T0 TRIM_T1 TRIM_T2 bound_comparator
+xcomp2 INN VSS GATE2 HOLD VDDC VSS COMP_EN IB2 TRIM_T0 TRIM_T1 TRIM_T2 bound_comparator
+
+* Shared hold-off
+xhold GATE1 GATE2 HOLD VDDC VSS IB3 bound_holdoff
+
+* Wire loads
+cwire_inp INP VSS 100f
+cwire_inn INN VSS 100f
+cwire_gate1 GATE1 VSS 5f
+cwire_gate2 GATE2 VSS 5f
+cwire_hold HOLD VSS 5f
+
+.ends bound_core
