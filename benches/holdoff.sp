@@ -17,6 +17,7 @@ IREF SUPPLY NREF 10n
 XMREF NREF NREF 0 0 sky130_fd_pr__nfet_01v8 W=1.5 L=6 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMSINK IB NREF 0 0 sky130_fd_pr__nfet_01v8 W=1.5 L=6 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
+.include ../spice/bound_holdoff.spice
 XDUT G1 G2 HOLD DD 0 IB bound_holdoff
 
 * Mid-supply for the crossings
