@@ -3,6 +3,7 @@
 .subckt bound_bias VDDC VSS BIAS_EN IB1 IB2 IB3 BIAS_OK
 
 * Invert the enable
+* Switches and logic use L of 0.5 um to keep their off leakage low at ff, 70 C
 XMI1 ENB BIAS_EN VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI2 ENB BIAS_EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -40,6 +41,7 @@ XME2 VGN ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.12
 
 * Kick the loop out of its zero state
 * SENSE rests low, so the injector feeds VGN until the mirror copy lifts SENSE to VDDC and turns it off
+* The 70 fF on SENSE keeps it low against coupling while VDDC ramps, and the regular-Vt injector leaks little once off
 XMS1 INJ ENB VDDC VDDC sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMS2 VGN SENSE INJ VDDC sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMS3 SENSE VGP VDDC VDDC sky130_fd_pr__pfet_01v8_lvt W=1.5 L=6 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -47,6 +49,7 @@ XMS4 SENSE ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.
 XCS SENSE VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * Sink 10 nA at each output
+* Two units each mirror XMN1 at twice its 5 nA
 XMO1A IB1 VGN VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=6 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMO1B IB1 VGN VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=6 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMO2A IB2 VGN VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=6 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -71,5 +74,9 @@ XMB4 BIAS_OK OKB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=
 CW1 SENSE VSS 2f
 CW2 OKS VSS 2f
 CW3 NS VSS 2f
+CW4 VGN VSS 2f
+CW5 VGP VSS 2f
+CW6 ENB VSS 1f
+CW7 OKB VSS 1f
 
 .ends bound_bias
