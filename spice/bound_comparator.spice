@@ -1,0 +1,90 @@
+* BOUND active-diode comparator
+
+.subckt bound_comparator SENSE REF GATE HOLD VDDC VSS EN IB T0 T1 T2
+
+* Bias diode and enable
+* four fingers of the program's PMOS unit carry IB, and every mirror counts whole fingers
+XMPBIAS PB PB VDDC VDDC sky130_fd_pr__pfet_01v8 W=4 L=5.05 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32
+* EN low opens the IB path and pulls PB to VDDC, which cuts every branch
+XMNBIAS PB EN IB VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPBIASOFF PB EN VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPENB ENB EN VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNENB ENB EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Common-gate pair
+* PMOS sources: finger size and count from the program (sigma, headroom)
+XMPREF G PB VDDC VDDC sky130_fd_pr__pfet_01v8 W=3 L=5.05 nf=3 ad=0.87 as=0.87 pd=7.74 ps=7.74
+* input pair: W and L from the program (offset area against drain capacitance)
+XMNREF G G REF VSS sky130_fd_pr__nfet_01v8 W=1.78 L=1.05 nf=1 ad=0.5162 as=0.5162 pd=4.14 ps=4.14
+XMPSENSE D PB VDDC VDDC sky130_fd_pr__pfet_01v8 W=3 L=5.05 nf=3 ad=0.87 as=0.87 pd=7.74 ps=7.74
+XMNSENSE D G SENSE VSS sky130_fd_pr__nfet_01v8 W=1.78 L=1.05 nf=1 ad=0.5162 as=0.5162 pd=4.14 ps=4.14
+* keeps D within a diode drop of VSS while the body diode conducts
+XMNCLAMP VSS VSS D VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Gain stage
+* finger count and MNGAIN from the program, which trips near the pair's own VGS
+XMPGAIN E PB VDDC VDDC sky130_fd_pr__pfet_01v8 W=2 L=5.05 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
+XMNGAIN E D VSS VSS sky130_fd_pr__nfet_01v8 W=1.02 L=0.9 nf=1 ad=0.2958 as=0.2958 pd=2.62 ps=2.62
+
+* Trim legs
+* two program unit fingers in series give about half a finger, 4 to 5 mV a step
+XMPTRIM0A X0A PB VDDC VDDC sky130_fd_pr__pfet_01v8 W=1 L=5.05 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPTRIM0B X0 PB X0A VDDC sky130_fd_pr__pfet_01v8 W=1 L=5.05 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNTRIM0 X0 T0 D VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPTRIM1A X1A PB VDDC VDDC sky130_fd_pr__pfet_01v8 W=1 L=5.05 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPTRIM1B X1 PB X1A VDDC sky130_fd_pr__pfet_01v8 W=1 L=5.05 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNTRIM1 X1 T1 D VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPTRIM2A X2A PB VDDC VDDC sky130_fd_pr__pfet_01v8 W=1 L=5.05 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPTRIM2B X2 PB X2A VDDC sky130_fd_pr__pfet_01v8 W=1 L=5.05 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNTRIM2 X2 T2 G VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Hold and on-state logic
+XMPHOLD HB HOLD VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNHOLD HB HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* QB falls on E while HOLD is low, and stays low while E is high or the timer runs
+XMNSET QB E NSET VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNSETHOLD NSET HB NEN VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNKEEP QB Q NKEEP VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNKEEPE NKEEP E NEN VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNKEEPT NKEEP TB NEN VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNENABLE NEN EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPSET PSET E VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPSETHOLD PSET HB VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPKEEP QB Q PSET VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPKEEPE PKEEP E PSET VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPKEEPT QB TB PKEEP VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPENABLE QB EN VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPQ Q QB VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNQ Q QB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Minimum on-time
+* timer reset follows GATE, which falls only after QB has settled high
+XMPGATELOW GLOW GATE VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNGATELOW GLOW GATE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* half a finger into 400 fF gives about 150 us
+XMPTIMERA TSA PB VDDC VDDC sky130_fd_pr__pfet_01v8 W=1 L=5.05 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPTIMERB TS PB TSA VDDC sky130_fd_pr__pfet_01v8 W=1 L=5.05 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPTIMERON CT GLOW TS VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNTIMERRESET CT GLOW VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCTIMER CT VSS sky130_fd_pr__cap_mim_m3_1 W=14 L=14
+* long devices limit the crossover current on the slow CT ramp
+XMPTIMEOUT TB CT VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNTIMEOUT TB CT VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Gate driver
+* fast pull-up for turn-on
+XMPDRIVE GATE QB VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* pull-down starved by a copy of the pair current, about 1 us gate fall
+XMNDRIVE GATE QB NSTARVE VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNSTARVE NSTARVE G VSS VSS sky130_fd_pr__nfet_01v8 W=1.78 L=1.05 nf=1 ad=0.5162 as=0.5162 pd=4.14 ps=4.14
+* holds GATE at VSS while EN is low
+XMNOFF GATE ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Wire loads
+cwire_g G VSS 2f
+cwire_d D VSS 2f
+cwire_e E VSS 2f
+cwire_qb QB VSS 2f
+cwire_q Q VSS 2f
+
+.ends bound_comparator
