@@ -30,7 +30,7 @@ XLS3 S3 S3 SLOW SLOW sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.5
 CLF OKF 0 5f
 CLS OKS 0 5f
 
-.save i(VMF1) i(VMS1) i(VIQF) i(VIQS) v(OKF) v(OKS)
+.save i(VMF1) i(VMS1) i(VIQS)
 
 .control
 set num_threads=1

@@ -32,11 +32,10 @@ XC0 D1 VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * Compare an NMOS VGS with a PMOS VSG
 * The NMOS sees 0.2 VDDC and the PMOS 0.7 VDDC, so the trip sits near 2 (VSG - VGS) and the corners move it little
-* Four NMOS against one PMOS place the trip near 0.9 V
+* Three NMOS against one PMOS place the trip near 0.87 V
 XMNA DET D2 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNB DET D2 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNC DET D2 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMND DET D2 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP DET D3 VDDC VDDC sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Add hysteresis while POR_OK is high
