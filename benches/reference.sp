@@ -2,21 +2,21 @@ BOUND reference start-up
 
 .param vdd=1.5
 
-* Supplies, fast and slow ramp
+* Ramp one supply fast and one slow
 VFAST FAST 0 PWL(0 0 10u {vdd})
 VSLOW SLOW 0 PWL(0 0 5m {vdd})
 VIQF FAST DDF 0
 VIQS SLOW DDS 0
 
-* Enables tied to the ramps
+* Tie each enable to its ramp
 RENF FAST ENF 1k
 RENS SLOW ENS 1k
 
-* References
+* Place both references
 XFAST DDF 0 ENF F1 F2 F3 OKF bound_bias
 XSLOW DDS 0 ENS S1 S2 S3 OKS bound_bias
 
-* Comparator input diodes as loads, IB1 current through its own meter
+* Load the outputs with comparator input diodes and meter IB1
 VMF1 FL1 F1 0
 VMS1 SL1 S1 0
 XLF1 FL1 FL1 FAST FAST sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -26,7 +26,7 @@ XLS1 SL1 SL1 SLOW SLOW sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4
 XLS2 S2 S2 SLOW SLOW sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLS3 S3 S3 SLOW SLOW sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Logic loads on BIAS_OK
+* Load BIAS_OK with logic inputs
 CLF OKF 0 5f
 CLS OKS 0 5f
 
@@ -65,7 +65,7 @@ if settle_slow_ms gt settle_ms
   let settle_ms = settle_slow_ms
 end
 
-* Quiescent current of the slow reference, settled at the end
+* Read the settled current of the slow reference
 let iq_na = i(VIQS)[nend] * 1e9
 print settle_fast_ms settle_slow_ms settle_ms iref_na iq_na
 .endc
