@@ -1,0 +1,38 @@
+# BOUND build and checks
+
+SIGNOFF ?= signoff
+CONFIG ?= signoff/bound.toml
+CORNER ?= tt
+PYTHON ?= python3
+
+.PHONY: all sim test pytest signoff sweeps sizing clean
+
+all: sizing
+
+# Whole circuit at one corner
+sim:
+	$(SIGNOFF) sim $(CONFIG) efficiency --corner $(CORNER)
+	$(SIGNOFF) sim $(CONFIG) cold_start --corner $(CORNER)
+
+# Unit tests, then the sign-off
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# Every configuration in signoff/, whole
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff:
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+
+# Device sweeps behind the geometric program
+sweeps:
+	$(PYTHON) sizing/sweep.py
+
+# Comparator sizes from the committed sweeps
+sizing:
+	$(PYTHON) sizing/size.py
+
+clean:
+	rm -rf build
