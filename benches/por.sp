@@ -1,23 +1,36 @@
 BOUND power-on detector
 
-* Ramp VDDC from 0 to 1.8 V and back through 1 kOhm
-VRAMP RAMP 0 PWL(0 0 5m 1.8 6m 1.8 11m 0)
+* Ramp VDDC up in 5 ms and down in 50 ms through 1 kOhm
+* The fall is ten times slower than the rise because DET carries only about 1 pA at ss, 0 C and would trail a 0.36 V/ms fall to 0 V
+VRAMP RAMP 0 PWL(0 0 5m 1.8 6m 1.8 56m 0)
 RSUPPLY RAMP DD 1k
 VIQ DD VDDC 0
-
 XDUT VDDC 0 POR_OK bound_por
 
-* Load POR_OK with logic inputs
+* Hold a second detector at the corner supply
+VHOLD HOLD 0 PWL(0 0 1m {vdd})
+RHOLD HOLD DDH 1k
+VIQH DDH VDDCH 0
+XHOLD VDDCH 0 OKH bound_por
+
+* Load each POR_OK with logic inputs
 CLOAD POR_OK 0 5f
+CLOADH OKH 0 5f
 
 * Take mid-supply for the crossings
 EHALF HALF 0 VDDC 0 0.5
 
-.save v(VDDC) v(POR_OK) v(HALF) i(VIQ)
+.save v(VDDC) v(POR_OK) v(HALF) i(VIQH)
 
 .control
 set num_threads=1
-tran 2u 11m 0 5u
+tran 5u 56m 0 5u
+
+* Preset every figure so that a failed measure stays visible
+let trise = 0
+let tfall = 0
+let tlow = 0
+let iq = -1
 
 * Find where POR_OK crosses VDDC/2
 meas tran trise when v(POR_OK)=v(HALF) rise=1 td=1m
@@ -25,19 +38,39 @@ meas tran tfall when v(POR_OK)=v(HALF) fall=1 td=6m
 meas tran vrise_v find v(VDDC) at=trise
 meas tran vfall_v find v(VDDC) at=tfall
 
-* Check POR_OK stays low below 0.7 V on the way up
-meas tran tlow when v(VDDC)=0.7 rise=1
+* Count the crossings above 0.3 V
+let above = v(POR_OK) gt v(HALF)
+let valid = v(VDDC) gt 0.3
+let points = length(above)
+let change = abs(above[1,points-1] - above[0,points-2]) * valid[1,points-1]
+let edges = mean(change) * (points - 1)
+
+* Check POR_OK stays low up to 50 mV below the trip
+let vlow = vrise_v - 0.05
+meas tran tlow when v(VDDC)=$&vlow rise=1
 meas tran glitch_v max v(POR_OK) from=0 to=tlow
 
-* Average the current around 1.5 V on the way up
-meas tran tiq when v(VDDC)=1.5 rise=1
-let tiqstart = tiq - 50e-6
-let tiqend = tiq + 50e-6
-meas tran iq avg i(VIQ) from=$&tiqstart to=$&tiqend
+* Average the settled current of the held detector
+meas tran iq avg i(VIQH) from=46m to=56m
 
-let hyst_mv = (vrise_v - vfall_v) * 1000
-let iq_na = iq * 1e9
-print vrise_v hyst_mv glitch_v iq_na
+* Print only figures whose measures succeeded
+if trise > 0
+  if tfall > 0
+    let hyst_mv = (vrise_v - vfall_v) * 1000
+    print vrise_v hyst_mv edges
+  else
+    echo "por: POR_OK never fell"
+  end
+else
+  echo "por: POR_OK never rose"
+end
+if tlow > 0
+  print glitch_v
+end
+if iq > 0
+  let iq_na = iq * 1e9
+  print iq_na
+end
 .endc
 
 .end

@@ -2,25 +2,23 @@
 
 .subckt bound_por VDDC VSS POR_OK
 
-* Divide VDDC into tenths
-* Each diode sits in its own n-well, so the ten drops are equal at every corner
-* L of 4 um keeps the chain well under 1 nA at 1.5 V, tt
-XMD9 D9 D9 VDDC VDDC sky130_fd_pr__pfet_01v8_lvt W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMD8 D8 D8 D9 D9 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMD7 D7 D7 D8 D8 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMD6 D6 D6 D7 D7 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMD5 D5 D5 D6 D6 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMD4 D4 D4 D5 D5 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMD3 D3 D3 D4 D4 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMD2 D2 D2 D3 D3 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMD1 D1 D1 D2 D2 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMD0 VSS VSS D1 D1 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Divide VDDC into ninths
+* Each diode sits in its own n-well, so the nine drops are equal at every corner
+* L of 8 um keeps the chain near 2 nA at 1.8 V, ff, 70 C
+XMD8 D8 D8 VDDC VDDC sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD7 D7 D7 D8 D8 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD6 D6 D6 D7 D7 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD5 D5 D5 D6 D6 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD4 D4 D4 D5 D5 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD3 D3 D3 D4 D4 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD2 D2 D2 D3 D3 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD1 D1 D1 D2 D2 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD0 VSS VSS D1 D1 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Hold the division during ramps
-* The diodes carry only pA near the threshold, so equal MIM capacitors set the ratio while VDDC moves
-* At 450 fF each they swamp the comparator's gate load, which otherwise drags D3 along with VDDC
-XC9 VDDC D9 sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-XC8 D9 D8 sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+* The diodes carry only fA at ss, 0 C, so equal MIM capacitors set the ratio there on any ramp shorter than a second
+* At 450 fF each they swamp the gate loads on D1 and D4
+XC8 VDDC D8 sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 XC7 D8 D7 sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 XC6 D7 D6 sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 XC5 D6 D5 sky130_fd_pr__cap_mim_m3_1 w=15 l=15
@@ -31,24 +29,26 @@ XC1 D2 D1 sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 XC0 D1 VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * Compare an NMOS VGS with a PMOS VSG
-* The NMOS sees 0.2 VDDC and the PMOS 0.7 VDDC, so the trip sits near 2 (VSG - VGS) and the corners move it little
-* Three NMOS against one PMOS place the trip near 0.87 V
-XMNA DET D2 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNB DET D2 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNC DET D2 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP DET D3 VDDC VDDC sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The NMOS sees VDDC/9 and the PMOS 5/9 VDDC, so the trip sits near 2.25 (VSG - VGS)
+* The low NMOS tap lets its current grow only about 20 times from the trip to 1.8 V, which bounds the supply current at ff, 70 C
+* W/L of 6 against 0.76 adds a rising n UT ln 8 to the difference and flattens the trip over the corners
+* The trip moves about 25 mV for every 0.1 um of PMOS length, and W of 0.42 um is part of the PMOS threshold
+XMNA DET D1 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMNB DET D1 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMPA DET D4 VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=1.1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPB DET D4 VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=1.1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Add hysteresis while POR_OK is high
-* The two extra PMOS lower the falling trip by about 100 mV
+* Two slightly longer PMOS nearly double the pull-up and lower the falling trip by 60 to 120 mV
 XMS HYST DETB VDDC VDDC sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMHA DET D3 HYST VDDC sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMHB DET D3 HYST VDDC sky130_fd_pr__pfet_01v8 W=1 L=1.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHA DET D4 HYST VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=1.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMHB DET D4 HYST VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=1.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Buffer the detector
-* The lvt pull-up and lvt pull-down keep POR_OK low while VDDC is still too low for the comparator
-* The wide first NMOS makes DETB rise early when DET falls slowly at ss, 0 C
-XMI1P DETB DET VDDC VDDC sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMI1N DETB DET VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The lvt pull-up against a long NMOS keeps DETB high while VDDC is below 0.5 V and DET only follows it through capacitance
+* L of 1 um holds the lvt pull-up's off current near 1 nA at ff, 70 C
+XMI1P DETB DET VDDC VDDC sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMI1N DETB DET VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI2P POR_OK DETB VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI2N POR_OK DETB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -61,8 +61,7 @@ CW5 D5 VSS 1f
 CW6 D6 VSS 1f
 CW7 D7 VSS 1f
 CW8 D8 VSS 1f
-CW9 D9 VSS 1f
-CW10 DET VSS 1f
-CW11 DETB VSS 1f
+CW9 DET VSS 1f
+CW10 DETB VSS 1f
 
 .ends bound_por
