@@ -35,8 +35,6 @@ let iq = -1
 * Find where POR_OK crosses VDDC/2
 meas tran trise when v(POR_OK)=v(HALF) rise=1 td=1m
 meas tran tfall when v(POR_OK)=v(HALF) fall=1 td=6m
-meas tran vrise_v find v(VDDC) at=trise
-meas tran vfall_v find v(VDDC) at=tfall
 
 * Count the crossings above 0.3 V
 let above = v(POR_OK) gt v(HALF)
@@ -44,32 +42,36 @@ let valid = v(VDDC) gt 0.3
 let points = length(above)
 let change = abs(above[1,points-1] - above[0,points-2]) * valid[1,points-1]
 let edges = mean(change) * (points - 1)
-
-* Check POR_OK stays low up to 50 mV below the trip
-let vlow = vrise_v - 0.05
-meas tran tlow when v(VDDC)=$&vlow rise=1
-meas tran glitch_v max v(POR_OK) from=0 to=tlow
+print edges
 
 * Average the settled current of the held detector
 meas tran iq avg i(VIQH) from=46m to=56m
+if iq > 0
+  let iq_na = iq * 1e9
+  print iq_na
+end
 
-* Print only figures whose measures succeeded
+* Read the thresholds only where both crossings exist
+* A failed meas keeps its preset, so the figures below are never taken at time 0
 if trise > 0
+  meas tran vrise_v find v(VDDC) at=trise
+
+  * Check POR_OK stays low up to 50 mV below the trip
+  let vlow = vrise_v - 0.05
+  meas tran tlow when v(VDDC)=$&vlow rise=1
+  if tlow > 0
+    meas tran glitch_v max v(POR_OK) from=0 to=tlow
+  end
+
   if tfall > 0
+    meas tran vfall_v find v(VDDC) at=tfall
     let hyst_mv = (vrise_v - vfall_v) * 1000
-    print vrise_v hyst_mv edges
+    print vrise_v hyst_mv
   else
     echo "por: POR_OK never fell"
   end
 else
   echo "por: POR_OK never rose"
-end
-if tlow > 0
-  print glitch_v
-end
-if iq > 0
-  let iq_na = iq * 1e9
-  print iq_na
 end
 .endc
 
