@@ -4,16 +4,17 @@
 
 * Divide VDDC into ninths
 * Each diode sits in its own n-well, so the nine drops are equal at every corner
-* L of 8 um keeps the chain near 2 nA at 1.8 V, ff, 70 C
-XMD8 D8 D8 VDDC VDDC sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMD7 D7 D7 D8 D8 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMD6 D6 D6 D7 D7 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMD5 D5 D5 D6 D6 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMD4 D4 D4 D5 D5 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMD3 D3 D3 D4 D4 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMD2 D2 D2 D3 D3 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMD1 D1 D1 D2 D2 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMD0 VSS VSS D1 D1 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* W/L of 0.84/16 keeps the chain near 2 nA at 1.8 V, ff, 70 C
+* The large area matters because diode mismatch sets the taps wherever the chain is faster than the ramp (tt and ff)
+XMD8 D8 D8 VDDC VDDC sky130_fd_pr__pfet_01v8_lvt W=0.84 L=16 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMD7 D7 D7 D8 D8 sky130_fd_pr__pfet_01v8_lvt W=0.84 L=16 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMD6 D6 D6 D7 D7 sky130_fd_pr__pfet_01v8_lvt W=0.84 L=16 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMD5 D5 D5 D6 D6 sky130_fd_pr__pfet_01v8_lvt W=0.84 L=16 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMD4 D4 D4 D5 D5 sky130_fd_pr__pfet_01v8_lvt W=0.84 L=16 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMD3 D3 D3 D4 D4 sky130_fd_pr__pfet_01v8_lvt W=0.84 L=16 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMD2 D2 D2 D3 D3 sky130_fd_pr__pfet_01v8_lvt W=0.84 L=16 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMD1 D1 D1 D2 D2 sky130_fd_pr__pfet_01v8_lvt W=0.84 L=16 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMD0 VSS VSS D1 D1 sky130_fd_pr__pfet_01v8_lvt W=0.84 L=16 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * Hold the division during ramps
 * The diodes carry only fA at ss, 0 C, so equal MIM capacitors set the ratio there on any ramp shorter than a second
