@@ -38,8 +38,10 @@ vt2 T2 0 0
 iib IB 0 10n
 vsense SENSE 0 {source}
 xcomp SENSE 0 GATE HOLD VDDC 0 EN IB T0 T1 T2 bound_comparator
-* switch and wire load of the gate, as in bound_core
+* load of GATE in bound_core: switch, hold-off input and wire
 XMSW SENSE GATE 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=2 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XMHP hold_p GATE VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMHN hold_n GATE 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 cwire GATE 0 5f
 .control
 set num_threads=1

@@ -33,6 +33,8 @@ LOGIC = (0.42, 0.5)
 PASS = (0.42, 0.15)
 DRIVE_P = (0.84, 0.15)
 SWITCH = (2.0, 0.15)
+HOLDOFF_INPUT = (0.42, 1.0)
+STARVE_FINGERS = 2
 WIRE_D = 2.0
 WIRE_E = 2.0
 WIRE_GATE = 5.0
@@ -127,7 +129,8 @@ class Comparator:
         c_e = (self.n("cdb_f", d["wgain"], lgain, off) + gain_fingers * self.p("cdb_f", wp, lp, off)
                + 4 * logic_gate + WIRE_E)
         c_gate = (self.n("cgg_on_f", *SWITCH, off) + self.p("cdb_f", *DRIVE_P, off)
-                  + 2 * self.n("cdb_f", *PASS, off) + 2 * logic_gate + WIRE_GATE)
+                  + 2 * self.n("cdb_f", *PASS, off) + 2 * logic_gate + WIRE_GATE
+                  + self.n("cgg_on_f", *HOLDOFF_INPUT, off) + self.p("cgg_on_f", *HOLDOFF_INPUT, off))
 
         # Turn-on: large-signal step current of the common-gate stage
         step_current = pair * (math.exp(spec.step * gms / current) - 1)
@@ -141,7 +144,7 @@ class Comparator:
         tau = gain_current / self.n("gm_s", d["wgain"], lgain, gain_current) / slew
         t_off_d = lag
         t_off_e = math.sqrt(2 * c_e * 1e-15 * spec.supply / 2 * tau / gain)
-        t_off_gate = c_gate * 1e-15 * spec.supply / 2 / pair
+        t_off_gate = c_gate * 1e-15 * spec.supply / 2 / (STARVE_FINGERS * pair)
 
         # Offset
         sigma = math.sqrt(2 * (MISMATCH_N * nfet_mismatch_scale(wn, ln) * gm_n / gms) ** 2 / (wn * ln)
@@ -261,7 +264,8 @@ def devices(design, spec):
     sizes = {
         "XMPBIAS": (BIAS_FINGERS * wp, lp, BIAS_FINGERS),
         "XMPREF": (pair * wp, lp, pair), "XMPSENSE": (pair * wp, lp, pair),
-        "XMNREF": (wn, ln, 1), "XMNSENSE": (wn, ln, 1), "XMNSTARVE": (wn, ln, 1),
+        "XMNREF": (wn, ln, 1), "XMNSENSE": (wn, ln, 1),
+        "XMNSTARVE": (STARVE_FINGERS * wn, ln, STARVE_FINGERS),
         "XMPGAIN": (gain * wp, lp, gain),
         "XMNGAIN": (wgain, design["lgain"], 1),
     }
