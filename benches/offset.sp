@@ -28,6 +28,6 @@ xtop INP INN VSTORE VDDC VSS EN TRIM1 TRIM0 PGOOD bound_top
 
 .save v(INN) v(VSS) v(xtop.xcore.gate2)
 .tran 0.5u 1.25m
-.meas tran vos_mv find par('1000*(v(INN)-v(VSS))') when v(xtop.xcore.gate2)='vdd/2' fall=1
+.meas tran vos_mv find par('1000*(v(INN)-v(VSS))') when v(xtop.xcore.gate2)='vdd/2' td=1m fall=1
 
 .end
