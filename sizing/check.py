@@ -69,6 +69,8 @@ def main():
     supply = float(os.environ.get("SIGNOFF_VDD", "1.5"))
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     prediction = json.loads(SIZES.read_text())["prediction"]
+    if corner != "tt":
+        print("sizing: the program predicts tt at 1.5 V, so the errors here only show the spread")
 
     # Simulate the comparator
     path = folder / "sizing_check.sp"

@@ -18,7 +18,6 @@ ROOT = Path(__file__).resolve().parent.parent
 SWEEP = ROOT / "sizing" / "sweep_tt.csv"
 OUTPUT = ROOT / "sizing" / "comparator_sizes.json"
 
-THERMAL_VOLTAGE = 0.025693
 # Threshold mismatch per device, V um, from the kit's sw_mm_vth0 parameters
 MISMATCH_N = 3.356e-3
 MISMATCH_P = 5.856e-3
@@ -27,6 +26,7 @@ MISMATCH_P = 5.856e-3
 def nfet_mismatch_scale(w, l):
     """Geometry factor that the kit's nfet_01v8 applies to its threshold shift, mismatch included."""
     return (0.008 * 8 / l + 0.992) * (0.035 * 7 / w + 0.965) * (0.001 * 56 / (w * l) + 0.999)
+
 
 # Fixed devices around the sized core (W, L in um)
 LOGIC = (0.42, 0.5)
@@ -51,6 +51,7 @@ class Specification:
     bias: float = 10e-9
     step: float = 0.020
     ramp: float = 200.0
+    # Each edge is designed to 8 us so that the model's error stays inside the 10 us budget
     delay: float = 8e-6
     sigma: float = 3.5e-3
     systematic: float = 3e-3
@@ -94,7 +95,12 @@ class Comparator:
         }
 
     def evaluate(self, x):
-        """Every figure of the comparator as a posynomial of the sizes and currents."""
+        """Every figure of the comparator from the fitted monomials.
+
+        The figures are posynomials of the sizes and currents except the drain lag,
+        whose sum in the denominator a GP solver would condense to a monomial about
+        the current point; SLSQP takes it as it stands.
+        """
         current, gain_current, wn, ln, wp, lp, lgain = x
         spec = self.spec
         d = self.derived(x)

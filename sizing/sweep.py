@@ -55,7 +55,7 @@ def interpolate(table, kind, w, l):
     """Pick each target current off one device's gate sweep, and the gate capacitance fully on."""
     rows = []
     vgs = table[:, 0]
-    start = 1 + QUANTITIES.__len__() * (list(KINDS).index(kind) * len(WIDTHS) * len(LENGTHS)
+    start = 1 + len(QUANTITIES) * (list(KINDS).index(kind) * len(WIDTHS) * len(LENGTHS)
                                         + WIDTHS.index(w) * len(LENGTHS) + LENGTHS.index(l))
     columns = {q: table[:, 2 * (start - 1 + k) + 1] for k, q in enumerate(QUANTITIES)}
     current = np.abs(columns["id"])

@@ -1,0 +1,46 @@
+# Comparator sizing
+
+The active-diode comparator (bound_comparator) is sized by a geometric program in the manner of Hershenson, "CMOS analog circuit design via geometric programming" (sections III-A and III-B). Monomial models of the devices are fitted to an ngspice sweep of nfet_01v8 and pfet_01v8 in weak inversion at tt, 25 C. The comparator's delays, offset and current are then written in terms of those monomials, and scipy minimizes the idle current in log space.
+
+## Regenerating the sizes
+
+Run these from the project's root. Each command prints its progress.
+
+| Command | Writes | Notes |
+|---|---|---|
+| `python3 sizing/sweep.py` | sizing/sweep_tt.csv | Runs ngspice once, about 5 s |
+| `python3 sizing/program.py` | sizing/comparator_sizes.json | Exits with 1 when the specification is infeasible and 2 when the sweep file is bad |
+| `python3 -m pytest tests/test_sizing.py` | nothing | Fails if spice/bound_comparator.spice does not carry the sizes in the JSON file |
+
+After the program has run, you must copy the sizes of its `devices` table into spice/bound_comparator.spice by hand. The sign-off bench `sizing` (sizing/check.py) then simulates the comparator and compares it with the program's `prediction`.
+
+## Models
+
+Each quantity is fitted as c W^a L^b I^g by least squares on the logarithms. The small-signal quantities (VGS, gm, the source transconductance gms = gm + gmbs + gds, gds and the weak-inversion gate capacitance) are fitted where the comparator's devices sit, at W and L from 1 to 8 um and I from 2 to 20 nA. The drain junction and the fully-on gate capacitance are fitted over the whole sweep. The program's variables are bounded to the same region.
+
+The PMOS mirrors are built from equal fingers (nf) of one unit device, four of which carry the 10 nA of IB. Below about 2 um the pfet_01v8 current does not scale with W, so a ratio set by width alone is wrong by a factor of two or more.
+
+| Figure | Model |
+|---|---|
+| Turn-on delay | The drain node D swings from VDDC to the pair's VGS under the common-gate stage's large-signal step current I (exp(Vov gms/I) - 1) at Vov = 20 mV, then the gain node charges to VDDC/2 |
+| Turn-off delay | D lags the 0.2 mV/us ramp by C_D/(gds_n + gds_p), the gain stage's current then grows exponentially and empties its node, and the starved driver pulls GATE to VDDC/2 |
+| Offset sigma | Threshold mismatch of the pair (with the kit's geometry factor for nfet_01v8) and of the PMOS sources, each referred to SENSE through gm/gms |
+| Systematic offset | Ramp times turn-off delay |
+| Idle current | IB plus the reference branch and the gain stage, with each mirror's drain voltage through gds |
+
+The delay of each edge is held to 8 us so that the model's error stays inside the budget of 10 us. The sigma limit is 3.5 mV, the systematic limit 3 mV, the active current limit 60 nA and the PMOS VSG at most 0.85 V for headroom at 1.1 V.
+
+## Results at tt, 1.5 V, 25 C
+
+| Figure | Program | Simulated |
+|---|---|---|
+| Idle current, IB included | 22.6 nA | 22.8 nA |
+| Turn-on delay | 3.11 us | 2.89 us |
+| Turn-off delay | 7.91 us | 7.89 us |
+| Offset sigma | 3.46 mV | 3.40 mV (300 samples of the offset bench) |
+
+The simulated figures come from `signoff sim signoff/bound.toml sizing --corner tt` and `signoff sim signoff/bound.toml offset --corner tt --samples 300`.
+
+## Limits
+
+The fits hold at tt alone. At ss_cold and ff_hot the bench still runs, and its errors then only show how far the corners move the comparator. The logic threshold of the on-state gate is taken as VDDC/2, which makes the predicted turn-on delay about 7 % long.
