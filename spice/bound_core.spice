@@ -7,13 +7,13 @@
 
 * Cross-coupled PMOS pair
 * L of 0.35 um keeps the off-state leakage at 1.8 V and 70 C within the reverse-current budget
-XMP1 INP INN VSTORE VSTORE sky130_fd_pr__pfet_01v8 W=10 L=0.35 nf=4 ad=0.8 as=0.9 pd=7.2 ps=9.6
-XMP2 INN INP VSTORE VSTORE sky130_fd_pr__pfet_01v8 W=10 L=0.35 nf=4 ad=0.8 as=0.9 pd=7.2 ps=9.6
+XMP1 INP INN VSTORE VSTORE sky130_fd_pr__pfet_01v8 W=100 L=0.35 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
+XMP2 INN INP VSTORE VSTORE sky130_fd_pr__pfet_01v8 W=100 L=0.35 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
 
 * Low-side switches
 * about 300 ohm at 1.5 V so that a late offset costs little reverse charge
-XMN1 INP GATE1 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=2 ad=0.58 as=0.58 pd=4.6 ps=4.6
-XMN2 INN GATE2 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=2 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XMN1 INP GATE1 VSS VSS sky130_fd_pr__nfet_01v8 W=3.5 L=0.15 nf=2 ad=0.51 as=1.02 pd=4.08 ps=8.16
+XMN2 INN GATE2 VSS VSS sky130_fd_pr__nfet_01v8 W=3.5 L=0.15 nf=2 ad=0.51 as=1.02 pd=4.08 ps=8.16
 
 * Active diodes
 xcomp1 INP VSS GATE1 HOLD VDDC VSS COMP_EN IB1 TRIM_T0 TRIM_T1 TRIM_T2 bound_comparator

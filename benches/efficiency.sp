@@ -1,0 +1,71 @@
+BOUND efficiency into a held VSTORE
+
+.include ../spice/bound_top.spice
+
+.param vpk=1.8
+.param trim=0
+
+* Harvester
+vharvest hsrc INN sin(0 {vpk} 200)
+rsource hsrc hcoil 2k
+rcoil hcoil hl 0.63
+lcoil hl INP 5m
+
+* Storage held by the load
+vstore VSTORE 0 {vdd}
+cstore VSTORE 0 100n
+
+* Static inputs
+ren VSTORE EN 1k
+etrim1 trim1_level 0 VSTORE 0 {floor(trim/2)}
+etrim0 trim0_level 0 VSTORE 0 {trim - 2*floor(trim/2)}
+rtrim1 trim1_level TRIM1 1k
+rtrim0 trim0_level TRIM0 1k
+
+xtop INP INN VSTORE VSTORE 0 EN TRIM1 TRIM0 PGOOD bound_top
+
+.save v(INP) v(INN) v(VSTORE) i(lcoil) i(vstore) v(xtop.xcore.GATE1) v(xtop.xcore.GATE2)
+.tran 1u 20m 0 2u
+
+.control
+set num_threads=1
+run
+
+* Power over the last two cycles
+let pin = (v(INP) - v(INN)) * i(lcoil)
+meas tran pin_avg avg pin from=10m to=20m
+meas tran iout_avg avg i(vstore) from=10m to=20m
+let eta_pct = 100 * iout_avg * v(VSTORE)[0] / pin_avg
+let pout_uw = 1e6 * iout_avg * v(VSTORE)[0]
+
+* Count turn-ons per cycle
+let npoints = length(time)
+let half = v(VSTORE) / 2
+let on1 = v(xtop.xcore.GATE1) gt half
+let on2 = v(xtop.xcore.GATE2) gt half
+let rise1 = (on1[1,npoints-1] - on1[0,npoints-2]) gt 0.5
+let rise2 = (on2[1,npoints-1] - on2[0,npoints-2]) gt 0.5
+let tnext = time[1,npoints-1]
+let worst = 1
+let cycle = 0
+while cycle < 2
+  let tstart = 10m + cycle * 5m
+  let window = (tnext ge tstart) * (tnext lt tstart + 5m)
+  let count1 = mean(rise1 * window) * length(window)
+  let count2 = mean(rise2 * window) * length(window)
+  if abs(count1 - 1) > abs(worst - 1)
+    let worst = count1
+  end
+  if abs(count2 - 1) > abs(worst - 1)
+    let worst = count2
+  end
+  let cycle = cycle + 1
+end
+let ons_per_cycle = worst
+
+echo "eta_pct = $&eta_pct"
+echo "pout_uw = $&pout_uw"
+echo "ons_per_cycle = $&ons_per_cycle"
+.endc
+
+.end

@@ -1,0 +1,71 @@
+BOUND enable step at the conduction peak
+
+.include ../spice/bound_top.spice
+
+.param vpk=1.8
+.param tedge=6.25m
+
+* Harvester
+vharvest hsrc INN sin(0 {vpk} 200)
+rsource hsrc hcoil 2k
+rcoil hcoil hl 0.63
+lcoil hl INP 5m
+
+* Storage without load
+cstore VSTORE 0 100n
+.ic v(VSTORE)=1.5
+
+* Enable step to the VDDC level
+vramp en_ramp 0 pwl(0 0 {tedge} 0 {tedge + 1u} 1)
+ben en_level 0 v = v(en_ramp) * v(VSTORE)
+ren en_level EN 1k
+rtrim1 0 TRIM1 1k
+rtrim0 0 TRIM0 1k
+
+xtop INP INN VSTORE VSTORE 0 EN TRIM1 TRIM0 PGOOD bound_top
+
+.save v(VSTORE) v(xtop.xcore.GATE1) v(xtop.xcore.GATE2)
+.tran 10u 16.5m 0 2u
+
+.control
+set num_threads=1
+run
+
+* Droop over two cycles after the edge
+let v_edge = -1
+let v_low = -1
+meas tran v_edge find v(VSTORE) at=6.25m
+meas tran v_low min v(VSTORE) from=6.25m to=16.25m
+let droop_mv = 1e3 * (v_edge - v_low)
+
+* Count turn-ons per cycle after the edge
+let npoints = length(time)
+let half = v(VSTORE) / 2
+let on1 = v(xtop.xcore.GATE1) gt half
+let on2 = v(xtop.xcore.GATE2) gt half
+let rise1 = (on1[1,npoints-1] - on1[0,npoints-2]) gt 0.5
+let rise2 = (on2[1,npoints-1] - on2[0,npoints-2]) gt 0.5
+let tnext = time[1,npoints-1]
+let ons_max = 0
+let cycle = 0
+while cycle < 2
+  let tstart = 6.25m + cycle * 5m
+  let window = (tnext ge tstart) * (tnext lt tstart + 5m)
+  let count1 = mean(rise1 * window) * length(window)
+  let count2 = mean(rise2 * window) * length(window)
+  if count1 > ons_max
+    let ons_max = count1
+  end
+  if count2 > ons_max
+    let ons_max = count2
+  end
+  let cycle = cycle + 1
+end
+
+if v_edge > 0 and v_low > 0
+  echo "droop_mv = $&droop_mv"
+end
+echo "ons_max = $&ons_max"
+.endc
+
+.end
