@@ -18,7 +18,6 @@ ROOT = Path(__file__).resolve().parent.parent
 SWEEP = ROOT / "sizing" / "sweep_tt.csv"
 OUTPUT = ROOT / "sizing" / "comparator_sizes.json"
 
-THERMAL_VOLTAGE = 0.025693
 # Threshold mismatch per device, V um, from the kit's sw_mm_vth0 parameters
 MISMATCH_N = 3.356e-3
 MISMATCH_P = 5.856e-3
@@ -28,11 +27,14 @@ def nfet_mismatch_scale(w, l):
     """Geometry factor that the kit's nfet_01v8 applies to its threshold shift, mismatch included."""
     return (0.008 * 8 / l + 0.992) * (0.035 * 7 / w + 0.965) * (0.001 * 56 / (w * l) + 0.999)
 
+
 # Fixed devices around the sized core (W, L in um)
 LOGIC = (0.42, 0.5)
 PASS = (0.42, 0.15)
 DRIVE_P = (0.84, 0.15)
 SWITCH = (2.0, 0.15)
+HOLDOFF_INPUT = (0.42, 1.0)
+STARVE_FINGERS = 2
 WIRE_D = 2.0
 WIRE_E = 2.0
 WIRE_GATE = 5.0
@@ -49,6 +51,7 @@ class Specification:
     bias: float = 10e-9
     step: float = 0.020
     ramp: float = 200.0
+    # Each edge is designed to 8 us so that the model's error stays inside the 10 us budget
     delay: float = 8e-6
     sigma: float = 3.5e-3
     systematic: float = 3e-3
@@ -92,7 +95,12 @@ class Comparator:
         }
 
     def evaluate(self, x):
-        """Every figure of the comparator as a posynomial of the sizes and currents."""
+        """Every figure of the comparator from the fitted monomials.
+
+        The figures are posynomials of the sizes and currents except the drain lag,
+        whose sum in the denominator a GP solver would condense to a monomial about
+        the current point; SLSQP takes it as it stands.
+        """
         current, gain_current, wn, ln, wp, lp, lgain = x
         spec = self.spec
         d = self.derived(x)
@@ -127,7 +135,8 @@ class Comparator:
         c_e = (self.n("cdb_f", d["wgain"], lgain, off) + gain_fingers * self.p("cdb_f", wp, lp, off)
                + 4 * logic_gate + WIRE_E)
         c_gate = (self.n("cgg_on_f", *SWITCH, off) + self.p("cdb_f", *DRIVE_P, off)
-                  + 2 * self.n("cdb_f", *PASS, off) + 2 * logic_gate + WIRE_GATE)
+                  + 2 * self.n("cdb_f", *PASS, off) + 2 * logic_gate + WIRE_GATE
+                  + self.n("cgg_on_f", *HOLDOFF_INPUT, off) + self.p("cgg_on_f", *HOLDOFF_INPUT, off))
 
         # Turn-on: large-signal step current of the common-gate stage
         step_current = pair * (math.exp(spec.step * gms / current) - 1)
@@ -141,7 +150,7 @@ class Comparator:
         tau = gain_current / self.n("gm_s", d["wgain"], lgain, gain_current) / slew
         t_off_d = lag
         t_off_e = math.sqrt(2 * c_e * 1e-15 * spec.supply / 2 * tau / gain)
-        t_off_gate = c_gate * 1e-15 * spec.supply / 2 / pair
+        t_off_gate = c_gate * 1e-15 * spec.supply / 2 / (STARVE_FINGERS * pair)
 
         # Offset
         sigma = math.sqrt(2 * (MISMATCH_N * nfet_mismatch_scale(wn, ln) * gm_n / gms) ** 2 / (wn * ln)
@@ -261,7 +270,8 @@ def devices(design, spec):
     sizes = {
         "XMPBIAS": (BIAS_FINGERS * wp, lp, BIAS_FINGERS),
         "XMPREF": (pair * wp, lp, pair), "XMPSENSE": (pair * wp, lp, pair),
-        "XMNREF": (wn, ln, 1), "XMNSENSE": (wn, ln, 1), "XMNSTARVE": (wn, ln, 1),
+        "XMNREF": (wn, ln, 1), "XMNSENSE": (wn, ln, 1),
+        "XMNSTARVE": (STARVE_FINGERS * wn, ln, STARVE_FINGERS),
         "XMPGAIN": (gain * wp, lp, gain),
         "XMNGAIN": (wgain, design["lgain"], 1),
     }
