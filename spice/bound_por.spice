@@ -53,6 +53,10 @@ XMI1N DETB DET VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.1218 as=0.12
 XMI2P POR_OK DETB VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI2N POR_OK DETB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* Hold POR_OK low on fast ramps
+* Below about 0.3 V at ss, 0 C no device conducts, and without this 18 fF capacitor POR_OK rides at half of VDDC
+XCO POR_OK VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+
 * Add wire loads
 CW1 D1 VSS 1f
 CW2 D2 VSS 1f
