@@ -3,8 +3,7 @@ BOUND power-on detector
 * Ramp VDDC up in 5 ms and down in 50 ms through 1 kOhm
 * The fall is ten times slower than the rise because DET carries only about 1 pA at ss, 0 C and would trail a 0.36 V/ms fall to 0 V
 VRAMP RAMP 0 PWL(0 0 5m 1.8 6m 1.8 56m 0)
-RSUPPLY RAMP DD 1k
-VIQ DD VDDC 0
+RSUPPLY RAMP VDDC 1k
 XDUT VDDC 0 POR_OK bound_por
 
 * Hold a second detector at the corner supply
@@ -26,7 +25,7 @@ EHALF HALF 0 VDDC 0 0.5
 set num_threads=1
 tran 5u 56m 0 5u
 
-* Preset every figure so that a failed measure stays visible
+* Preset the measured times so that a failed measure reads as zero
 let trise = 0
 let tfall = 0
 let tlow = 0
