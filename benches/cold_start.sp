@@ -26,13 +26,15 @@ xtop INP INN VSTORE VSTORE 0 EN TRIM1 TRIM0 PGOOD bound_top
 
 .control
 set num_threads=1
+echo "cold_start: VSTORE from 0 V on 100 nF, run stops past 1.5 V or at 45 ms"
 
 * Stop once VSTORE passes 1.5 V
 stop when v(VSTORE) > 1.52
 run
-
 let tend = time[length(time) - 1]
 echo "run ended at $&tend s"
+
+* Time the thresholds
 let t_store = -1
 let t_active = -1
 let t_floor = -1
@@ -40,11 +42,14 @@ let t_pgood = -1
 meas tran t_store when v(VSTORE)=1.2 rise=1
 meas tran t_active when v(VSTORE)=1.5 rise=1
 
-* Time PGOOD from above 0.6 V of supply
+* Time PGOOD once the supply is above 0.6 V
 meas tran t_floor when v(VSTORE)=0.6 rise=1
 let pgood_margin = v(PGOOD) - v(VSTORE) / 2
-meas tran t_pgood when pgood_margin=0 rise=1 td=$&t_floor
+if t_floor > 0
+  meas tran t_pgood when pgood_margin=0 rise=1 td=$&t_floor
+end
 
+* Print only what was measured
 let t_ms = 1e3 * t_store
 let t_active_ms = 1e3 * t_active
 let t_pgood_ms = 1e3 * t_pgood

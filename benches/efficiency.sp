@@ -15,7 +15,7 @@ lcoil hl INP 5m
 vstore VSTORE 0 {vdd}
 cstore VSTORE 0 100n
 
-* Static inputs
+* Static inputs at VDDC levels
 ren VSTORE EN 1k
 etrim1 trim1_level 0 VSTORE 0 {floor(trim/2)}
 etrim0 trim0_level 0 VSTORE 0 {trim - 2*floor(trim/2)}
@@ -25,20 +25,24 @@ rtrim0 trim0_level TRIM0 1k
 xtop INP INN VSTORE VSTORE 0 EN TRIM1 TRIM0 PGOOD bound_top
 
 .save v(INP) v(INN) v(VSTORE) i(lcoil) i(vstore) v(xtop.xcore.GATE1) v(xtop.xcore.GATE2)
-.tran 1u 20m 0 2u
+.tran 1u 20m 0 1u
 
 .control
 set num_threads=1
+echo "efficiency: 4 input cycles, the last 2 measured"
 run
 
-* Power over the last two cycles
+* Average the powers over the last two cycles
 let pin = (v(INP) - v(INN)) * i(lcoil)
+let pload = v(VSTORE) * i(vstore)
+let pin_avg = 0
+let pload_avg = 0
 meas tran pin_avg avg pin from=10m to=20m
-meas tran iout_avg avg i(vstore) from=10m to=20m
-let eta_pct = 100 * iout_avg * v(VSTORE)[0] / pin_avg
-let pout_uw = 1e6 * iout_avg * v(VSTORE)[0]
+meas tran pload_avg avg pload from=10m to=20m
+let eta_pct = 100 * pload_avg / pin_avg
+let pout_uw = 1e6 * pload_avg
 
-* Count turn-ons per cycle
+* Mark the gate rising edges
 let npoints = length(time)
 let half = v(VSTORE) / 2
 let on1 = v(xtop.xcore.GATE1) gt half
@@ -46,6 +50,8 @@ let on2 = v(xtop.xcore.GATE2) gt half
 let rise1 = (on1[1,npoints-1] - on1[0,npoints-2]) gt 0.5
 let rise2 = (on2[1,npoints-1] - on2[0,npoints-2]) gt 0.5
 let tnext = time[1,npoints-1]
+
+* Keep the count furthest from one
 let worst = 1
 let cycle = 0
 while cycle < 2
@@ -53,6 +59,7 @@ while cycle < 2
   let window = (tnext ge tstart) * (tnext lt tstart + 5m)
   let count1 = mean(rise1 * window) * length(window)
   let count2 = mean(rise2 * window) * length(window)
+  echo "cycle $&cycle: $&count1 turn-ons of MN1, $&count2 of MN2"
   if abs(count1 - 1) > abs(worst - 1)
     let worst = count1
   end
@@ -63,8 +70,13 @@ while cycle < 2
 end
 let ons_per_cycle = worst
 
-echo "eta_pct = $&eta_pct"
-echo "pout_uw = $&pout_uw"
+* Print only what was measured
+if pin_avg > 0
+  echo "eta_pct = $&eta_pct"
+  echo "pout_uw = $&pout_uw"
+else
+  echo "no input power was measured"
+end
 echo "ons_per_cycle = $&ons_per_cycle"
 .endc
 

@@ -29,16 +29,17 @@ xtop INP INN VSTORE VSTORE 0 EN TRIM1 TRIM0 PGOOD bound_top
 
 .control
 set num_threads=1
+echo "en_step: EN rises at 6.25 ms, two cycles observed after the edge"
 run
 
-* Droop over two cycles after the edge
+* Measure the droop over two cycles after the edge
 let v_edge = -1
 let v_low = -1
 meas tran v_edge find v(VSTORE) at=6.25m
 meas tran v_low min v(VSTORE) from=6.25m to=16.25m
 let droop_mv = 1e3 * (v_edge - v_low)
 
-* Count turn-ons per cycle after the edge
+* Mark the gate rising edges
 let npoints = length(time)
 let half = v(VSTORE) / 2
 let on1 = v(xtop.xcore.GATE1) gt half
@@ -46,6 +47,8 @@ let on2 = v(xtop.xcore.GATE2) gt half
 let rise1 = (on1[1,npoints-1] - on1[0,npoints-2]) gt 0.5
 let rise2 = (on2[1,npoints-1] - on2[0,npoints-2]) gt 0.5
 let tnext = time[1,npoints-1]
+
+* Keep the largest count in one cycle
 let ons_max = 0
 let cycle = 0
 while cycle < 2
@@ -53,6 +56,7 @@ while cycle < 2
   let window = (tnext ge tstart) * (tnext lt tstart + 5m)
   let count1 = mean(rise1 * window) * length(window)
   let count2 = mean(rise2 * window) * length(window)
+  echo "cycle $&cycle after the edge: $&count1 turn-ons of MN1, $&count2 of MN2"
   if count1 > ons_max
     let ons_max = count1
   end
@@ -62,8 +66,11 @@ while cycle < 2
   let cycle = cycle + 1
 end
 
-if v_edge > 0 and v_low > 0
-  echo "droop_mv = $&droop_mv"
+* Print only what was measured
+if v_edge > 0
+  if v_low > 0
+    echo "droop_mv = $&droop_mv"
+  end
 end
 echo "ons_max = $&ons_max"
 .endc

@@ -26,14 +26,21 @@ xtop INP INN VSTORE VDDC 0 EN TRIM1 TRIM0 PGOOD bound_top
 
 .control
 set num_threads=1
+echo "quiescent: supplies ramped in 100 us, current averaged from 5 ms to 6 ms"
 run
 
-* Mean control current after start-up
+* Average the control current after start-up
+let iq_mean = 1
+let pgood_end = -1
 meas tran iq_mean avg i(vddc) from=5m to=6m
 meas tran pgood_end find v(PGOOD) at=6m
-echo "PGOOD at the end $&pgood_end V"
+echo "PGOOD ends at $&pgood_end V"
 let iq_na = -1e9 * iq_mean
-echo "iq_na = $&iq_na"
+
+* Print only what was measured
+if iq_mean < 1
+  echo "iq_na = $&iq_na"
+end
 .endc
 
 .end
