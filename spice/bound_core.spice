@@ -6,12 +6,12 @@
 .subckt bound_core INP INN VSTORE VDDC VSS COMP_EN IB1 IB2 IB3 TRIM_T2 TRIM_T1 TRIM_T0
 
 * Cross-coupled PMOS pair
-* L of 0.35 um keeps the off-state leakage at 1.8 V and 70 C within the reverse-current budget
+* about 100 ohm at VSG 1.5 V; L of 0.35 um holds the off-state leakage at ff, 70 C to a few nA
 XMP1 INP INN VSTORE VSTORE sky130_fd_pr__pfet_01v8 W=100 L=0.35 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
 XMP2 INN INP VSTORE VSTORE sky130_fd_pr__pfet_01v8 W=100 L=0.35 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
 
 * Low-side switches
-* about 300 ohm at 1.5 V so that a late offset costs little reverse charge
+* about 300 ohm at VGS 1.5 V; kept narrow because a late offset drives a reverse current of V/Ron
 XMN1 INP GATE1 VSS VSS sky130_fd_pr__nfet_01v8 W=3.5 L=0.15 nf=2 ad=0.51 as=1.02 pd=4.08 ps=8.16
 XMN2 INN GATE2 VSS VSS sky130_fd_pr__nfet_01v8 W=3.5 L=0.15 nf=2 ad=0.51 as=1.02 pd=4.08 ps=8.16
 
@@ -23,10 +23,11 @@ xcomp2 INN VSS GATE2 HOLD VDDC VSS COMP_EN IB2 TRIM_T0 TRIM_T1 TRIM_T2 bound_com
 xhold GATE1 GATE2 HOLD VDDC VSS IB3 bound_holdoff
 
 * Wire loads
-cwire_inp INP VSS 100f
-cwire_inn INN VSS 100f
+cwire_inp INP VSS 300f
+cwire_inn INN VSS 300f
 cwire_gate1 GATE1 VSS 5f
 cwire_gate2 GATE2 VSS 5f
 cwire_hold HOLD VSS 5f
+cwire_enable COMP_EN VSS 5f
 
 .ends bound_core
