@@ -25,7 +25,7 @@ rtrim0 trim0_level TRIM0 1k
 xtop INP INN VSTORE VSTORE 0 EN TRIM1 TRIM0 PGOOD bound_top
 
 .save v(INP) v(INN) v(VSTORE) i(lcoil) i(vstore) v(xtop.xcore.GATE1) v(xtop.xcore.GATE2)
-.tran 1u 20m 0 1u
+.tran 2u 20m 0 2u
 
 .control
 set num_threads=1
