@@ -7,7 +7,12 @@ PYTHON ?= python3
 
 .PHONY: all sim test pytest signoff sweeps sizing clean
 
-all: sizing
+# Rebuild the comparator sizes for comparison with the committed ones
+all: build/sizing/comparator_sizes.json
+
+build/sizing/comparator_sizes.json: sizing/program.py sizing/fit.py sizing/sweep_tt.csv
+	mkdir -p $(dir $@)
+	$(PYTHON) sizing/program.py --output $@
 
 # Whole circuit at one corner
 sim:
@@ -32,7 +37,7 @@ sweeps:
 
 # Comparator sizes from the committed sweeps
 sizing:
-	$(PYTHON) sizing/size.py
+	$(PYTHON) sizing/program.py
 
 clean:
 	rm -rf build
