@@ -41,26 +41,34 @@ XMNTRIM2 X2 T2 G VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1
 * Hold and on-state logic
 XMPHOLD HB HOLD VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNHOLD HB HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* QB falls on E while HOLD is low, and stays low while E is high or the timer runs
+* QB falls on E while HOLD is low, and stays low while E is high or, once armed, the timer runs
+* The timer term is armed only some 0.5 us after GATE rises, so the off state is not a latch that a
+* disturbance (or a long simulator step across the HOLD edge) can flip
 XMNSET QB E NSET VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNSETHOLD NSET HB NEN VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNKEEP QB Q NKEEP VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNKEEPE NKEEP E NEN VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNKEEPT NKEEP TB NEN VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNKEEPT NKEEP TB NARM VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNARM NARM ARM NEN VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNENABLE NEN EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPSET PSET E VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPSETHOLD PSET HB VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPKEEP QB Q PSET VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPKEEPE PKEEP E PSET VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPKEEPT QB TB PKEEP VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPARM QB ARM PKEEP VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPENABLE QB EN VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPQ Q QB VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNQ Q QB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Minimum on-time
 * timer reset follows GATE, which falls only after QB has settled high
+* GLOW falls through a copy of the pair current, which sets the arming delay
 XMPGATELOW GLOW GATE VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNGATELOW GLOW GATE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNGATELOW GLOW GATE NGLOW VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNGLOWSTARVE NGLOW G VSS VSS sky130_fd_pr__nfet_01v8 W=1.69 L=1.12 nf=1 ad=0.4901 as=0.4901 pd=3.96 ps=3.96
+XMPARMINV ARM GLOW VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNARMINV ARM GLOW VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * half a finger into 400 fF gives about 150 us
 XMPTIMERA TSA PB VDDC VDDC sky130_fd_pr__pfet_01v8 W=1 L=5.05 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPTIMERB TS PB TSA VDDC sky130_fd_pr__pfet_01v8 W=1 L=5.05 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -88,5 +96,6 @@ cwire_d D VSS 2f
 cwire_e E VSS 2f
 cwire_qb QB VSS 2f
 cwire_q Q VSS 2f
+cwire_glow GLOW VSS 2f
 
 .ends bound_comparator
