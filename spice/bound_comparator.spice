@@ -42,7 +42,7 @@ XMNTRIM2 X2 T2 G VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1
 XMPHOLD HB HOLD VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNHOLD HB HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * QB falls on E while HOLD is low, and stays low while E is high or, once armed, the timer runs
-* The timer term is armed only some 0.5 us after GATE rises, so the off state is not a latch that a
+* The timer term is armed only some 0.3 us after GATE rises, so the off state is not a latch that a
 * disturbance (or a long simulator step across the HOLD edge) can flip
 XMNSET QB E NSET VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNSETHOLD NSET HB NEN VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
