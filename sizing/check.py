@@ -39,7 +39,7 @@ iib IB 0 10n
 vsense SENSE 0 {source}
 xcomp SENSE 0 GATE HOLD VDDC 0 EN IB T0 T1 T2 bound_comparator
 * load of GATE in bound_core: switch, hold-off input and wire
-XMSW SENSE GATE 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=2 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XMSW SENSE GATE 0 0 sky130_fd_pr__nfet_01v8 W=3.5 L=0.15 nf=2 ad=0.51 as=1.02 pd=4.08 ps=8.16
 XMHP hold_p GATE VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMHN hold_n GATE 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 cwire GATE 0 5f

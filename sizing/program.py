@@ -32,7 +32,7 @@ def nfet_mismatch_scale(w, l):
 LOGIC = (0.42, 0.5)
 PASS = (0.42, 0.15)
 DRIVE_P = (0.84, 0.15)
-SWITCH = (2.0, 0.15)
+SWITCH = (3.5, 0.15)
 HOLDOFF_INPUT = (0.42, 1.0)
 STARVE_FINGERS = 2
 WIRE_D = 2.0

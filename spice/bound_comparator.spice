@@ -15,16 +15,16 @@ XMNENB ENB EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.
 * PMOS sources: finger size and count from the program (sigma, headroom)
 XMPREF G PB VDDC VDDC sky130_fd_pr__pfet_01v8 W=3 L=5.05 nf=3 ad=0.87 as=0.87 pd=7.74 ps=7.74
 * input pair: W and L from the program (offset area against drain capacitance)
-XMNREF G G REF VSS sky130_fd_pr__nfet_01v8 W=1.69 L=1.12 nf=1 ad=0.4901 as=0.4901 pd=3.96 ps=3.96
+XMNREF G G REF VSS sky130_fd_pr__nfet_01v8 W=1.71 L=1.1 nf=1 ad=0.4959 as=0.4959 pd=4 ps=4
 XMPSENSE D PB VDDC VDDC sky130_fd_pr__pfet_01v8 W=3 L=5.05 nf=3 ad=0.87 as=0.87 pd=7.74 ps=7.74
-XMNSENSE D G SENSE VSS sky130_fd_pr__nfet_01v8 W=1.69 L=1.12 nf=1 ad=0.4901 as=0.4901 pd=3.96 ps=3.96
+XMNSENSE D G SENSE VSS sky130_fd_pr__nfet_01v8 W=1.71 L=1.1 nf=1 ad=0.4959 as=0.4959 pd=4 ps=4
 * keeps D within a diode drop of VSS while the body diode conducts
 XMNCLAMP VSS VSS D VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Gain stage
 * finger count and MNGAIN from the program, which trips near the pair's own VGS
 XMPGAIN E PB VDDC VDDC sky130_fd_pr__pfet_01v8 W=2 L=5.05 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
-XMNGAIN E D VSS VSS sky130_fd_pr__nfet_01v8 W=1.01 L=1 nf=1 ad=0.2929 as=0.2929 pd=2.6 ps=2.6
+XMNGAIN E D VSS VSS sky130_fd_pr__nfet_01v8 W=1.02 L=0.98 nf=1 ad=0.2958 as=0.2958 pd=2.62 ps=2.62
 
 * Trim legs
 * two program unit fingers in series give about half a finger, 4 to 5 mV a step
@@ -66,7 +66,7 @@ XMNQ Q QB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218
 * GLOW falls through a copy of the pair current, which sets the arming delay
 XMPGATELOW GLOW GATE VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNGATELOW GLOW GATE NGLOW VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNGLOWSTARVE NGLOW G VSS VSS sky130_fd_pr__nfet_01v8 W=1.69 L=1.12 nf=1 ad=0.4901 as=0.4901 pd=3.96 ps=3.96
+XMNGLOWSTARVE NGLOW G VSS VSS sky130_fd_pr__nfet_01v8 W=1.71 L=1.1 nf=1 ad=0.4959 as=0.4959 pd=4 ps=4
 XMPARMINV ARM GLOW VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNARMINV ARM GLOW VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * half a finger into 400 fF gives about 150 us
@@ -86,7 +86,7 @@ XMPDRIVEEN DRIVE ENB VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2
 XMPDRIVE GATE QB DRIVE VDDC sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * pull-down starved by two copies of the pair device (program), about 1 us gate fall
 XMNDRIVE GATE QB NSTARVE VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNSTARVE NSTARVE G VSS VSS sky130_fd_pr__nfet_01v8 W=3.38 L=1.12 nf=2 ad=0.9802 as=0.9802 pd=7.92 ps=7.92
+XMNSTARVE NSTARVE G VSS VSS sky130_fd_pr__nfet_01v8 W=3.42 L=1.1 nf=2 ad=0.9918 as=0.9918 pd=8 ps=8
 * holds GATE at VSS while EN is low
 XMNOFF GATE ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
