@@ -32,7 +32,7 @@ def nfet_mismatch_scale(w, l):
 LOGIC = (0.42, 0.5)
 PASS = (0.42, 0.15)
 DRIVE_P = (0.84, 0.15)
-SWITCH = (2.0, 0.15)
+SWITCH = (3.5, 0.15)
 HOLDOFF_INPUT = (0.42, 1.0)
 STARVE_FINGERS = 2
 WIRE_D = 2.0
@@ -272,6 +272,7 @@ def devices(design, spec):
         "XMPREF": (pair * wp, lp, pair), "XMPSENSE": (pair * wp, lp, pair),
         "XMNREF": (wn, ln, 1), "XMNSENSE": (wn, ln, 1),
         "XMNSTARVE": (STARVE_FINGERS * wn, ln, STARVE_FINGERS),
+        "XMNGLOWSTARVE": (wn, ln, 1),
         "XMPGAIN": (gain * wp, lp, gain),
         "XMNGAIN": (wgain, design["lgain"], 1),
     }
