@@ -15,16 +15,16 @@ XMNENB ENB EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.
 * PMOS sources: finger size and count from the program (sigma, headroom)
 XMPREF G PB VDDC VDDC sky130_fd_pr__pfet_01v8 W=3 L=5.05 nf=3 ad=0.87 as=0.87 pd=7.74 ps=7.74
 * input pair: W and L from the program (offset area against drain capacitance)
-XMNREF G G REF VSS sky130_fd_pr__nfet_01v8 W=1.69 L=1.12 nf=1 ad=0.4901 as=0.4901 pd=3.96 ps=3.96
+XMNREF G G REF VSS sky130_fd_pr__nfet_01v8 W=1.71 L=1.1 nf=1 ad=0.4959 as=0.4959 pd=4 ps=4
 XMPSENSE D PB VDDC VDDC sky130_fd_pr__pfet_01v8 W=3 L=5.05 nf=3 ad=0.87 as=0.87 pd=7.74 ps=7.74
-XMNSENSE D G SENSE VSS sky130_fd_pr__nfet_01v8 W=1.69 L=1.12 nf=1 ad=0.4901 as=0.4901 pd=3.96 ps=3.96
+XMNSENSE D G SENSE VSS sky130_fd_pr__nfet_01v8 W=1.71 L=1.1 nf=1 ad=0.4959 as=0.4959 pd=4 ps=4
 * keeps D within a diode drop of VSS while the body diode conducts
 XMNCLAMP VSS VSS D VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Gain stage
 * finger count and MNGAIN from the program, which trips near the pair's own VGS
 XMPGAIN E PB VDDC VDDC sky130_fd_pr__pfet_01v8 W=2 L=5.05 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
-XMNGAIN E D VSS VSS sky130_fd_pr__nfet_01v8 W=1.01 L=1 nf=1 ad=0.2929 as=0.2929 pd=2.6 ps=2.6
+XMNGAIN E D VSS VSS sky130_fd_pr__nfet_01v8 W=1.02 L=0.98 nf=1 ad=0.2958 as=0.2958 pd=2.62 ps=2.62
 
 * Trim legs
 * two program unit fingers in series give about half a finger, 4 to 5 mV a step
@@ -41,26 +41,34 @@ XMNTRIM2 X2 T2 G VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1
 * Hold and on-state logic
 XMPHOLD HB HOLD VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNHOLD HB HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* QB falls on E while HOLD is low, and stays low while E is high or the timer runs
+* QB falls on E while HOLD is low, and stays low while E is high or, once armed, the timer runs
+* The timer term is armed only some 0.3 us after GATE rises, so the off state is not a latch that a
+* disturbance (or a long simulator step across the HOLD edge) can flip
 XMNSET QB E NSET VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNSETHOLD NSET HB NEN VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNKEEP QB Q NKEEP VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNKEEPE NKEEP E NEN VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNKEEPT NKEEP TB NEN VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNKEEPT NKEEP TB NARM VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNARM NARM ARM NEN VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNENABLE NEN EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPSET PSET E VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPSETHOLD PSET HB VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPKEEP QB Q PSET VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPKEEPE PKEEP E PSET VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPKEEPT QB TB PKEEP VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPARM QB ARM PKEEP VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPENABLE QB EN VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPQ Q QB VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNQ Q QB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Minimum on-time
 * timer reset follows GATE, which falls only after QB has settled high
+* GLOW falls through a copy of the pair current, which sets the arming delay
 XMPGATELOW GLOW GATE VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNGATELOW GLOW GATE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNGATELOW GLOW GATE NGLOW VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNGLOWSTARVE NGLOW G VSS VSS sky130_fd_pr__nfet_01v8 W=1.71 L=1.1 nf=1 ad=0.4959 as=0.4959 pd=4 ps=4
+XMPARMINV ARM GLOW VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNARMINV ARM GLOW VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * half a finger into 400 fF gives about 150 us
 XMPTIMERA TSA PB VDDC VDDC sky130_fd_pr__pfet_01v8 W=1 L=5.05 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPTIMERB TS PB TSA VDDC sky130_fd_pr__pfet_01v8 W=1 L=5.05 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -78,7 +86,7 @@ XMPDRIVEEN DRIVE ENB VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2
 XMPDRIVE GATE QB DRIVE VDDC sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * pull-down starved by two copies of the pair device (program), about 1 us gate fall
 XMNDRIVE GATE QB NSTARVE VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNSTARVE NSTARVE G VSS VSS sky130_fd_pr__nfet_01v8 W=3.38 L=1.12 nf=2 ad=0.9802 as=0.9802 pd=7.92 ps=7.92
+XMNSTARVE NSTARVE G VSS VSS sky130_fd_pr__nfet_01v8 W=3.42 L=1.1 nf=2 ad=0.9918 as=0.9918 pd=8 ps=8
 * holds GATE at VSS while EN is low
 XMNOFF GATE ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -88,5 +96,6 @@ cwire_d D VSS 2f
 cwire_e E VSS 2f
 cwire_qb QB VSS 2f
 cwire_q Q VSS 2f
+cwire_glow GLOW VSS 2f
 
 .ends bound_comparator
