@@ -29,7 +29,7 @@ xtop INP INN VSTORE VSTORE 0 EN TRIM1 TRIM0 PGOOD bound_top
 
 .control
 set num_threads=1
-echo "en_step: EN rises at 6.25 ms, two cycles observed after the edge"
+echo "en_step: EN rises at 6.25 ms, the run ends two cycles later"
 run
 
 * Measure the droop over two cycles after the edge
@@ -48,12 +48,14 @@ let rise1 = (on1[1,npoints-1] - on1[0,npoints-2]) gt 0.5
 let rise2 = (on2[1,npoints-1] - on2[0,npoints-2]) gt 0.5
 let tnext = time[1,npoints-1]
 
-* Keep the largest count in one cycle
+* Keep the largest count in one input cycle
+* Cycles are counted from the source's zero crossings, so that each holds one conduction of each switch.
+* The first one runs from the edge to the end of its cycle.
 let ons_max = 0
 let cycle = 0
 while cycle < 2
-  let tstart = 6.25m + cycle * 5m
-  let window = (tnext ge tstart) * (tnext lt tstart + 5m)
+  let tstart = 5m + cycle * 5m
+  let window = (tnext ge max(tstart, 6.25m)) * (tnext lt tstart + 5m)
   let count1 = mean(rise1 * window) * length(window)
   let count2 = mean(rise2 * window) * length(window)
   echo "cycle $&cycle after the edge: $&count1 turn-ons of MN1, $&count2 of MN2"
