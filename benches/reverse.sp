@@ -21,7 +21,7 @@ rtrim0 0 TRIM0 1k
 
 xtop INP INN VSTORE VDDC 0 EN TRIM1 TRIM0 PGOOD bound_top
 
-.save v(INP) v(INN) i(vstore) v(xtop.xcore.GATE1) v(xtop.xcore.GATE2)
+.save v(INP) i(vstore)
 .tran 10u 6m 0 50u
 
 .control
