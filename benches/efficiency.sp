@@ -4,6 +4,7 @@ BOUND efficiency into a held VSTORE
 
 .param vpk=1.8
 .param trim=0
+.param early=0
 
 * Harvester
 vharvest hsrc INN sin(0 {vpk} 200)
@@ -24,12 +25,28 @@ rtrim0 trim0_level TRIM0 1k
 
 xtop INP INN VSTORE VSTORE 0 EN TRIM1 TRIM0 PGOOD bound_top
 
-.save v(INP) v(INN) v(VSTORE) i(lcoil) i(vstore) v(xtop.xcore.GATE1) v(xtop.xcore.GATE2)
+* Threshold shift of both sense devices, read back by the control block
+vearly early 0 {early}
+rearly early 0 1meg
+
+.save v(INP) v(INN) v(VSTORE) i(lcoil) i(vstore) v(xtop.xcore.GATE1) v(xtop.xcore.GATE2) v(early)
 .tran 2u 20m 0 2u
 
 .control
 set num_threads=1
 echo "efficiency: 4 input cycles, the last 2 measured"
+
+* Raise both sense devices' threshold on top of any mismatch draw
+* A stress run sets early to about 17.5 mV, which moves each turn-off some 14 mV earlier (three sigma of the offset budget).
+op
+let early = v(early)
+if early ne 0
+  echo "efficiency: both sense devices $&early V above their threshold"
+  let sense1 = @m.xtop.xcore.xcomp1.xmnsense.msky130_fd_pr__nfet_01v8[delvto]
+  let sense2 = @m.xtop.xcore.xcomp2.xmnsense.msky130_fd_pr__nfet_01v8[delvto]
+  alter @m.xtop.xcore.xcomp1.xmnsense.msky130_fd_pr__nfet_01v8[delvto] = sense1 + early
+  alter @m.xtop.xcore.xcomp2.xmnsense.msky130_fd_pr__nfet_01v8[delvto] = sense2 + early
+end
 run
 
 * Average the powers over the last two cycles

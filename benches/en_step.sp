@@ -13,7 +13,7 @@ lcoil hl INP 5m
 
 * Storage without load
 cstore VSTORE 0 100n
-.ic v(VSTORE)=1.5
+.ic v(VSTORE)={vdd}
 
 * Enable step to the VDDC level
 vramp en_ramp 0 pwl(0 0 {tedge} 0 {tedge + 1u} 1)
