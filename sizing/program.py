@@ -280,6 +280,7 @@ def devices(design, spec):
     for name in ("XMPTRIM0", "XMPTRIM1", "XMPTRIM2", "XMPTIMER"):
         for suffix in ("A", "B"):
             sizes[name + suffix] = (wp, lp, 1)
+    sizes["XMPREADYSRC"] = (wp, lp, 1)
     return {name: {"W": round(w, 2), "L": round(l, 2), "nf": nf} for name, (w, l, nf) in sizes.items()}
 
 
