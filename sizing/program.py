@@ -281,6 +281,7 @@ def devices(design, spec):
         for suffix in ("A", "B"):
             sizes[name + suffix] = (wp, lp, 1)
     sizes["XMPREADYSRC"] = (wp, lp, 1)
+    sizes["XMPPUSH"] = (2 * wp, lp, 2)
     return {name: {"W": round(w, 2), "L": round(l, 2), "nf": nf} for name, (w, l, nf) in sizes.items()}
 
 

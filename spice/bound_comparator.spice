@@ -38,6 +38,13 @@ XMPTRIM2A X2A PB VDDC VDDC sky130_fd_pr__pfet_01v8 W=1 L=5.05 nf=1 ad=0.29 as=0.
 XMPTRIM2B X2 PB X2A VDDC sky130_fd_pr__pfet_01v8 W=1 L=5.05 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNTRIM2 X2 T2 G VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* Turn-off push
+* while Q is low and READY is still low, two fingers into D make the turn-off regenerative, so the
+* rising switch resistance cannot pull the comparator back on; the leg is off when idle and when on
+XMPPUSH PUSHA PB VDDC VDDC sky130_fd_pr__pfet_01v8 W=2 L=5.05 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
+XMPPUSHQ PUSHB Q PUSHA VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPPUSHREADY D READY PUSHB VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * Hold and on-state logic
 XMPHOLD HB HOLD VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNHOLD HB HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
