@@ -35,12 +35,12 @@ The delay of each edge is held to 8 us so that the model's error stays inside th
 | Figure | Program | Simulated |
 |---|---|---|
 | Idle current, IB included | 22.6 nA | 22.8 nA |
-| Turn-on delay | 3.10 us | 2.97 us |
-| Turn-off delay | 7.93 us | 7.94 us |
-| Offset sigma | 3.47 mV | 3.43 mV (30 samples of the offset bench) |
+| Turn-on delay | 3.10 us | 3.01 us |
+| Turn-off delay | 7.93 us | 7.03 us |
+| Offset sigma | 3.47 mV | 4.02 mV (30 samples of the offset bench, whose sigma estimate scatters by about 13 %) |
 
 The simulated figures come from `signoff sim signoff/bound.toml sizing --corner tt` and `signoff sim signoff/bound.toml offset --corner tt`.
 
 ## Limits
 
-The fits hold at tt alone. At ss_cold and ff_hot the bench still runs, and its errors then only show how far the corners move the comparator. The logic threshold of the on-state gate is taken as VDDC/2, which makes the predicted turn-on delay about 5 % long.
+The fits hold at tt alone. At ss_cold and ff_hot the bench still runs, and its errors then only show how far the corners move the comparator. The logic threshold of the on-state gate is taken as VDDC/2 on both edges. The gate actually switches with E nearer VDDC on the turn-off edge, so the predicted turn-off delay is about 12 % long. A DC characterisation of that gate would remove most of this error.
