@@ -43,4 +43,4 @@ The simulated figures come from `signoff sim signoff/bound.toml sizing --corner 
 
 ## Limits
 
-The fits hold at tt alone. At ss_cold and ff_hot the bench still runs, and its errors then only show how far the corners move the comparator. The logic threshold of the on-state gate is taken as VDDC/2 on both edges. The gate actually switches with E nearer VDDC on the turn-off edge, so the predicted turn-off delay is about 12 % long. A DC characterisation of that gate would remove most of this error.
+The fits hold at tt alone. At ss_cold and ff_hot the bench still runs, and its errors then only show how far the corners move the comparator. The logic threshold of the on-state gate is taken as VDDC/2 on both edges. The predicted turn-off delay is about 12 % longer than the simulated one, and the gate's real thresholds are the first term to check when the error has to shrink.
