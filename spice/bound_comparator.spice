@@ -11,6 +11,16 @@ XMPBIASOFF PB EN VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 
 XMPENB ENB EN VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNENB ENB EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* Bias detector
+* BIASLOW holds the driver off until half a finger of the bias has charged UP, so the gate cannot
+* drift up through the pull-up's leakage while the starved pull-down still has no current
+XMPUPA UPA PB VDDC VDDC sky130_fd_pr__pfet_01v8 W=1 L=5.05 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPUPB UP PB UPA VDDC sky130_fd_pr__pfet_01v8 W=1 L=5.05 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* long to keep its leakage well under the half-finger current at ff, 70 C
+XMNUP UP ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPBIASLOW BIASLOW UP VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNBIASLOW BIASLOW UP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * Common-gate pair
 * PMOS sources: finger size and count from the program (sigma, headroom)
 XMPREF G PB VDDC VDDC sky130_fd_pr__pfet_01v8 W=3 L=5.05 nf=3 ad=0.87 as=0.87 pd=7.74 ps=7.74
@@ -95,14 +105,14 @@ XMNTIMEOUT TB CT VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.
 
 * Gate driver
 * fast pull-up for turn-on
-* the series enable device keeps the pull-up off while EN is low, even when VDDC is too low for the logic
-XMPDRIVEEN DRIVE ENB VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* the series enable device keeps the pull-up off until the bias is up, even when VDDC is too low for the logic
+XMPDRIVEEN DRIVE BIASLOW VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMPDRIVE GATE QB DRIVE VDDC sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * pull-down starved by two copies of the pair device (program), about 1 us gate fall
 XMNDRIVE GATE QB NSTARVE VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNSTARVE NSTARVE G VSS VSS sky130_fd_pr__nfet_01v8 W=3.42 L=1.1 nf=2 ad=0.9918 as=0.9918 pd=8 ps=8
-* holds GATE at VSS while EN is low
-XMNOFF GATE ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* holds GATE at VSS while EN is low and the bias is still settling
+XMNOFF GATE BIASLOW VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Wire loads
 cwire_g G VSS 2f
@@ -112,5 +122,7 @@ cwire_qb QB VSS 2f
 cwire_q Q VSS 2f
 cwire_glow GLOW VSS 2f
 cwire_ready READY VSS 2f
+cwire_up UP VSS 2f
+cwire_biaslow BIASLOW VSS 2f
 
 .ends bound_comparator
