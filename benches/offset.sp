@@ -20,8 +20,9 @@ rtrim0 trim0_drive TRIM0 1k
 * INP sits at VSTORE so that comparator 1 stays off
 vinp INP VSTORE 0
 
-* INN below VSS for turn-on and the minimum on-time, then a 0.2 mV/us ramp through 0 V
-vramp inn_drive 0 pwl(0 -30m 1m -30m 1.25m 20m)
+* INN high for 50 us, which frees the comparator as the other half-cycle would, then below VSS for turn-on and
+* the minimum on-time, then a 0.2 mV/us ramp through 0 V
+vramp inn_drive 0 pwl(0 {vdd} 50u {vdd} 51u -30m 1m -30m 1.25m 20m)
 rinn inn_drive INN 1
 
 xtop INP INN VSTORE VDDC VSS EN TRIM1 TRIM0 PGOOD bound_top

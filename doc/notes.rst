@@ -66,6 +66,97 @@ POR_OK never fell at ss, 0 C on a fast falling ramp.
    50 ms, and rises over 5 ms as before. On that fast rise the ss_cold threshold reads 0.975 V, against 0.853 V on a
    100 ms ramp.
 
+Comparator
+----------
+
+The timer reset fought the keep path.
+   Resetting the minimum on-time from QB raced the latch's keep path while E fell slowly. The timer is now reset from
+   GATE through an inverter.
+
+PMOS mirror ratios were wrong by a factor of two or more.
+   Below about 2 um of width, pfet_01v8 current hardly scales with W, so a ratio set by width gave 7.6 nA where 2.9 nA was
+   meant. Every PMOS mirror is now built from equal fingers of one unit device, and the geometric program counts fingers.
+
+The program's offset sigma was 20 % low.
+   The kit scales the nfet_01v8 threshold mismatch by a geometry factor that the first model left out. With it, the
+   program predicts 3.47 mV and 300 samples of the offset bench give 3.40 mV.
+
+GATE followed VDDC at low supply with EN low.
+   Below about 0.4 V of supply the nfet leakage beat the pfets, so the on-state node stayed low and the driver's pull-up
+   lifted GATE. A series enable pfet now cuts the pull-up while EN is low.
+
+Both switches turned on together when HOLD fell.
+   The timer term made the idle state a latch, and one long simulator step at a HOLD edge flipped it while E stayed low.
+   Both switches then conducted with the PMOS pair and drew about 1.1 mA from VSTORE for the whole minimum on-time, which
+   read as an efficiency of -1300 % to +9800 % and up to 13 turn-ons per cycle. Smaller steps, other integration methods
+   and tolerances did not cure it. The timer term now arms only about 0.3 us after GATE has risen.
+
+The switch chattered at turn-off under mismatch.
+   As the gate fell, the switch's resistance rose, SENSE went further below VSS, and the comparator turned on again before
+   the hold-off had seen the gate fall, so HOLD never rose. A READY signal now blocks the turn-on until about 1 us after
+   the gate is down, and a two-finger leg pushes D up during the turn-off so that the decision holds.
+
+The gate drifted on when the comparators were enabled at ff, 70 C.
+   When COMP_EN rose, the starved pull-down of the gate driver had no current until the comparator's own bias had
+   charged, while the driver's pull-up already leaked into GATE. The gate rose far enough to turn the switch on during
+   the conduction peak, so the enable-step bench counted 2 turn-ons in the first cycle and a droop of 62.5 mV. A bias
+   detector (half a finger of the bias into a small node, then an inverter, BIASLOW) now keeps the pull-up cut and GATE
+   held at VSS until the bias is up.
+
+A part three sigma early and trimmed two steps earlier turned its switch on three times a cycle.
+   With both comparators 17.5 mV early and trim 11 the switch opened near half the peak current. The coil's current ran
+   on in the body diode, the drain was still below VSS when the hold-off ended, and the switch turned on twice more.
+   Longer timers only move the problem to a larger offset. Each comparator now allows one turn-on a half-cycle: FREE is
+   set only while its drain is high, which happens while the other half of the bridge conducts, and is cleared once the
+   switch is on. After an early turn-off the rest of the half-cycle runs in the body diode.
+
+The first FREE signal undid its own turn-ons.
+   It was cleared from the gate's inverted copy, which starts to fall as soon as the gate is partly up, so a slow turn-on
+   could clear FREE and open its own set path. FREE is now cleared by ARM, once the on state holds itself.
+
+The solver flipped the FREE latch.
+   As a latch of two inverters with a weak keeper, FREE flipped at the time step where a switch starts to conduct, and
+   whole half-cycles ran in the body diode (11 uW to 35 uW instead of 47 uW at tt). It flipped with gear and trapezoidal
+   integration, with KLU, with other pivot and iteration settings, and even with every device but the latch's own four
+   removed from its nodes; 20 fF on each node did not stop it. No current drove it, so this is the solver and not the
+   circuit. FREE is now a charge on a 200 fF capacitor that hard-driven devices set and clear, with no feedback, and a
+   buffer reads it. The drain is read through a CMOS inverter with long devices, since SENSE on the set device itself
+   also disturbed the latch.
+
+The on state was still a latch while E was high.
+   With the keep term Q and E active before ARM, a comparator that was blocked while its drain was below VSS had two
+   stable states. At the step where HOLD fell, the solver turned the gate on in one step with FREE cleared, which gave 3
+   turn-ons a cycle at trim 11 with both comparators early, and 2 in three of the 60 mismatch samples. Both keep terms
+   now wait for ARM, so the off state has only one solution, and the FREE device sits next to QB, so that no charge in
+   the blocked stack is shared with QB when HB rises.
+
+The drain detector's NAND gate drew current while EN was low.
+   READY floats while EN is low, since its pull-up is a bias finger, and the new gate that reads it drew enough crossover
+   current to pull VSTORE from 1.80 V to 1.29 V in the enable-step bench at ff, 70 C before EN rose. EN low now holds READY
+   high.
+
+Power stage
+-----------
+
+The reverse current at ff, 70 C read 10.2 nA.
+   The idle gates sat at 0.22 V because the driver's pull-up leaked about 10 nA against the 10 nA starved pull-down, so
+   each switch leaked 5 nA. A larger starve device and the series enable device in the comparator brought it to 0.27 nA.
+
+The enable-step bench counted one switch twice.
+   Counting one input period from the EN edge caught two of MN2's conductions. The bench now counts per input cycle from
+   the source's zero crossings, with the first cycle starting at the edge.
+
+Benches
+-------
+
+The offset bench stopped ngspice.
+   A measure taken ``at`` the time found by another measure stops ngspice with "Cannot compute substitute". The bench now
+   uses one ``find ... when ...`` measure, delayed to the ramp.
+
+Plain ngspice runs of the kit stopped with "Dsub negative".
+   Without ``set ngbehavior=hsa`` an nfet of nf = 2 fails its parameter check. The sign-off sets it, and hand runs need it
+   in their own start-up file.
+
 Kit geometries
 --------------
 
