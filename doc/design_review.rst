@@ -23,13 +23,16 @@ the design carries and the run that covers it. Where that run does not exist yet
      - Shared hold-off (``bound_holdoff``) that blocks the turn-on of both comparators after either switch opens, and a
        gate fall of about 1 us.
      - Row ``stability`` (one turn-on per cycle) at every corner, at 1.1 V and 1.5 V, with junction areas and wire loads.
-       The planted fault that removes the hold-off is not written yet.
+       The planted fault ``holdoff_disconnected`` ties both comparators' HOLD inputs to VSS and should fail
+       ``stability``; since the one-turn-on-a-half-cycle logic was added it does not, and it stands as a listed miss in
+       ``signoff/pending``. The planted fault ``free_unconnected`` removes that logic and fails ``stability_early``.
    * - R2
      - A comparator that turns off early (a -2 sigma part) opens while forward current still flows, the drain falls to the
        body diode and the switch chatters. A trim that only moves the threshold earlier cannot mend it.
      - Costs yield
-     - Hold-off, a minimum on-time so that the small current just after turn-on cannot open the switch, and a trim in
-       both directions.
+     - Hold-off, a minimum on-time so that the small current just after turn-on cannot open the switch, a trim in
+       both directions, and one turn-on a half-cycle: a comparator may turn on again only after its drain has been pulled
+       high by the other half of the bridge.
      - Row ``stability_mismatch``: the efficiency bench over the offset row's 30 seeds at tt, at trim 00 and 11.
    * - R3
      - At ss, 0 C and 1.4 V peak the body-diode ceiling is about 0.85 V, below the control's minimum supply, so the
@@ -60,7 +63,8 @@ the design carries and the run that covers it. Where that run does not exist yet
      - EN rising while a body diode conducts, with no bias yet, turns a switch on and drains VSTORE through MP and the
        coil.
      - Blocks the specification on the patch
-     - BIAS_OK from a current comparator on a reference mirror, and COMP_EN = EN and POR_OK and BIAS_OK.
+     - BIAS_OK from a current comparator on a reference mirror, COMP_EN = EN and POR_OK and BIAS_OK, and in each
+       comparator a bias detector that holds the gate driver off until the comparator's own bias is up.
      - Rows ``en_step_ons`` and ``en_step_droop``, EN rising at the conduction peak, every corner.
    * - R8
      - Passive charging alone reaches 1.2 V at every corner, so the cold-start row passes even with a dead power-on
@@ -89,5 +93,6 @@ the design carries and the run that covers it. Where that run does not exist yet
        again after a 60 us hold-off, opens again near 100 mV of excess, and the drain is still below VSS when the
        hold-off ends, so it turns on a third time.
      - Blocks the stability row under mismatch
-     - Minimum on-time of about 150 us and hold-off of about 300 us.
-     - Row ``stability_mismatch`` (seeds at trim 00 and 11).
+     - Minimum on-time of about 150 us and hold-off of about 300 us, and one turn-on a half-cycle as for R2.
+     - Row ``stability_early``: the efficiency bench with both sense devices 17.5 mV early, at every trim code, at tt;
+       and row ``stability_mismatch`` (seeds at trim 00 and 11).

@@ -32,7 +32,7 @@ the schematic, with junction areas and estimated wire loads.
 |---|---|---|
 | bound_top | spice/bound_top.spice | Wires the blocks below |
 | bound_core | spice/bound_core.spice | MP1, MP2, MN1, MN2, two comparators, the hold-off |
-| bound_comparator | spice/bound_comparator.spice | Common-gate pair, gain stage, minimum on-time, hold input, trim legs, starved gate driver |
+| bound_comparator | spice/bound_comparator.spice | Common-gate pair, gain stage, minimum on-time, hold input, one turn-on a half-cycle, trim legs, bias detector, starved gate driver |
 | bound_holdoff | spice/bound_holdoff.spice | Blocks both comparators' turn-on for about 300 us after either gate falls |
 | bound_bias | spice/bound_bias.spice | Weak-inversion beta multiplier (K = 4), start-up, three 10 nA outputs, BIAS_OK |
 | bound_por | spice/bound_por.spice | Power-on detector from a PMOS diode ladder, with hysteresis |
