@@ -137,7 +137,7 @@ XMNSETB3 NSB2 READY VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218
 XMPFREESET FREE SETB VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPFREEEN FREE EN VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNFREECLEAR FREE ARM VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* about 200 fF: tens of picoamperes of leakage move it by well under half the supply in 2.5 ms
+* about 200 fF, so that 20 pA of leakage moves it by only 0.25 V in a 2.5 ms half-cycle
 XCFREE FREE VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 * buffer, long at the input for the slow leakage drift
 XMPFREEB FREEB FREE VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -52,7 +52,49 @@ the schematic, with junction areas and estimated wire loads.
 
 ## Results
 
-RESULTS
+Every figure below is from one run, `signoff run signoff/bound.toml` on commit a43d506 on 2026-12-25, on the
+schematic (SPICE netlists with junction areas and estimated wire loads, no layout extracted). The run ended SIGNOFF OPEN:
+every transistor row below is met, and the rows of the model and the control logic are not measured because those parts are
+not built yet. Worst is the worst value over the corners and samples that the row names, and Where is where it fell.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Efficiency at the terminals, 1.8 V peak, VSTORE held at 1.5 V | at least 75 | 97.215 | % | ff_hot vdd=1.5 vpk=1.8 | 97.215 | 97.387 | met on the schematic |
+| Efficiency at the terminals, typical (stretch) | at least 85 | 97.387 | % | tt vdd=1.5 vpk=1.8 | 97.387 | 97.387 | met on the schematic (stretch) |
+| Power delivered into VSTORE at 1.5 V from 1.8 V peak, typical | at least 35 | 46.861 | uW | tt vdd=1.5 vpk=1.8 | 46.861 | 46.861 | met on the schematic |
+| Power delivered into VSTORE held at 1.1 V and 1.5 V from 1.8 V peak | at least 35 | 46.537 | uW | ss_cold vdd=1.5 vpk=1.8 | 46.537 | 113.28 | met on the schematic |
+| Turn-ons of each low-side switch in one input cycle (no chatter) | at least 1, at most 1 | 1 | per cycle | tt vdd=1.1 vpk=1.8 | 1 | 1 | met on the schematic |
+| Current from VSTORE into the inputs, input idle, VSTORE 1.8 V, 70 C | at most 10 | 0.26814 | nA | ff_hot temp=70 vdd=1.8 | 0.017488 | 0.26814 | met on the schematic |
+| Cold start from 0 V to 1.2 V, 1.8 V peak, no load | at most 40 | 1.4692 | ms | ss_cold vpk=1.8 | 1.2875 | 1.4692 | met on the schematic |
+| Control quiescent current at VSTORE 1.5 V | at most 240 | 56.154 | nA | tt vdd=1.5 | 56.154 | 56.154 | met on the schematic |
+| Control quiescent current at VSTORE 1.5 V (stretch) | at most 120 | 56.154 | nA | tt vdd=1.5 | 56.154 | 56.154 | met on the schematic (stretch) |
+| Active-diode offset before trim, mean and 3 sigma | at least -20, at most 20 | 12.505 | mV | tt, 3sigma of 30 samples | -11.258 | 12.505 | met on the schematic |
+| Power-on rising threshold | at least 0.8, at most 1.05 | 0.9749 | V | ss_cold | 0.90625 | 0.9749 | met on the schematic |
+| Power-on hysteresis | at least 40 | 86.568 | mV | ff_hot | 86.568 | 288.14 | met on the schematic |
+| Reference settling to within 5% after power-up | at most 2 | 0.023892 | ms | ss_cold | 0.019702 | 0.023892 | met on the schematic |
+| Reference current after power-up (start-up shown) | at least 5 | 7.1567 | nA | ss_cold | 7.1567 | 14.24 | met on the schematic |
+| Comparator current, simulation against the geometric program | at most 15 | 1.16 | % | tt | 1.16 | 1.16 | met on the schematic |
+| Comparator delay, simulation against the geometric program | at most 15 | 12.4 | % | tt | 12.4 | 12.4 | met on the schematic |
+| Model efficiency against the transistors | at most 3 |  | points |  |  |  | not measured |
+| Self-checking logic bench and reset test, failures and unknown outputs | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Routing and DRC violations of the logic | at most 0 |  |  |  |  |  | not measured |
+| Edges of POR_OK above 0.3 V of supply over one ramp up and down (it switches exactly once each way) | at least 2, at most 2 | 2 |  | tt | 2 | 2 | met on the schematic |
+| Highest POR_OK from 0 V up to 50 mV below the rising threshold | at most 0.1 | 0.0047238 | V | ss_cold | 0.00051206 | 0.0047238 | met on the schematic |
+| Shorter hold-off after either gate falls, longer than the drain's ring and the minimum on-time | at least 150 | 214.56 | us | ss_cold | 214.56 | 303.31 | met |
+| Longer hold-off after either gate falls, inside the shortest dead time of 1 ms | at most 600 | 304.7 | us | tt | 214.7 | 304.7 | met |
+| Hold-off after a gate that rose and fell inside an earlier hold-off | at least 150, at most 600 | 214.93 | us | ss_cold | 214.93 | 305.01 | met |
+| HOLD at the end of the run, long after the last gate fell | at most 0.1 | 1.4376e-08 | V | ss_cold | 1.046e-08 | 1.4376e-08 | met |
+| Cold start from 0 V to 1.5 V, which only the active path reaches, 1.8 V peak, no load | at most 40 | 3.3892 | ms | ss_cold vpk=1.8 | 1.4665 | 3.3892 | met on the schematic |
+| Turn-ons of either switch in any cycle after EN rises at the conduction peak | at most 1 | 1 | per cycle | tt vpk=1.8 | 1 | 1 | met on the schematic |
+| Fall of VSTORE on 100 nF after EN rises at the conduction peak | at most 20 | 12.237 | mV | ff_hot vpk=1.8 | 0 | 12.237 | met on the schematic |
+| Turn-ons of each switch per cycle over the offset row's seeds, untrimmed and two steps early | at least 1, at most 1 | 1 | per cycle | tt trim=0 vdd=1.5 vpk=1.8 sample 1 | 1 | 1 | met on the schematic |
+| Turn-ons of each switch per cycle with both comparators about 14 mV early (three sigma), at every trim code | at least 1, at most 1 | 1 | per cycle | tt early=0.0175 trim=0 vdd=1.5 vpk=1.8 | 1 | 1 | met on the schematic |
+
+Two planted faults are caught: a reference without its start-up fails the start-up row, and a comparator whose FREE
+input is tied to the supply fails the early stability row. A third, both HOLD inputs tied to VSS, is caught by no row
+and is listed in signoff/pending with its reason. Everything still open is listed there.
 
 ## Running it
 
