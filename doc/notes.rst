@@ -120,8 +120,8 @@ The solver flipped the FREE latch.
    integration, with KLU, with other pivot and iteration settings, and even with every device but the latch's own four
    removed from its nodes; 20 fF on each node did not stop it. No current drove it, so this is the solver and not the
    circuit. FREE is now a charge on a 200 fF capacitor that hard-driven devices set and clear, with no feedback, and a
-   buffer reads it. The drain is read through a CMOS inverter with long devices, since SENSE on the set device itself
-   also disturbed the latch.
+   buffer reads it. The drain is read through a CMOS inverter with long devices, so that no node of the power stage
+   drives the set path directly.
 
 The on state was still a latch while E was high.
    With the keep term Q and E active before ARM, a comparator that was blocked while its drain was below VSS had two

@@ -61,7 +61,7 @@ XMNHOLD HB HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0
 * QB falls on E while HOLD is low, READY is high and the half-cycle is free. Once armed, some 0.3 us after
 * GATE rises, it stays low while E is high or the timer runs. Both keep terms wait for ARM, so the off state
 * is never a latch that a disturbance (or a long simulator step across the HOLD edge) can flip
-* FREEOK sits next to QB: below a blocked FREEOK the stack stays at VSS, so no charge is shared with QB
+* FREEOK sits next to QB, so that while it blocks, no charge in the stack below it is shared with QB
 * when HB rises at the end of a hold-off
 XMNSETFREE QB FREEOK NFREE VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNSET NFREE E NSET VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -110,8 +110,8 @@ XMPTIMEOUT TB CT VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=
 XMNTIMEOUT TB CT VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Drain-high detector
-* SH rises once SENSE is above the inverter's threshold, which only a drain pulled up by the other
-* half of the bridge reaches. Long devices limit the crossover current while the drain swings slowly.
+* SH rises once SENSE is above the inverter's threshold, which, outside the ring inside a hold-off, only
+* a drain pulled up by the other half of the bridge reaches. Long devices limit the crossover current while the drain swings slowly.
 XMPSHEN SHP ENB VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPSH SHB SENSE SHP VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNSH SHB SENSE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
