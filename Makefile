@@ -14,10 +14,11 @@ build/sizing/comparator_sizes.json: sizing/program.py sizing/fit.py sizing/sweep
 	mkdir -p $(dir $@)
 	$(PYTHON) sizing/program.py --output $@
 
-# Whole circuit at one corner
+# Nominal runs of the whole circuit at one corner
+# The efficiency rows also carry mismatch samples and trim stress runs, which take far longer and are left out here.
 sim:
-	$(SIGNOFF) sim $(CONFIG) efficiency --corner $(CORNER)
-	$(SIGNOFF) sim $(CONFIG) cold_start --corner $(CORNER)
+	$(SIGNOFF) sim $(CONFIG) efficiency --corner $(CORNER) --samples 0 --at vdd=1.1,1.5 --at vpk=1.8 --at trim=0 --at early=0
+	$(SIGNOFF) sim $(CONFIG) cold_start --corner $(CORNER) --samples 0
 
 # Unit tests, then the sign-off
 test: pytest signoff

@@ -105,7 +105,7 @@ everything that failed is listed in `signoff/pending`.
 | Command | What it does |
 |---|---|
 | `make test` | The project's test command: pytest, then `signoff run` on every configuration in signoff/ |
-| `make sim` | The whole circuit at tt: the efficiency bench (1.8 V peak into 1.5 V) and the cold start |
+| `make sim` | The whole circuit at tt in about two minutes: the nominal efficiency runs (1.8 V peak into 1.1 V and 1.5 V, with delivered power and turn-ons per cycle) and the cold start. `CORNER=ss_cold` picks another corner |
 | `make all` | Rebuilds the comparator sizes from the committed sweep, which the sign-off compares with the committed file |
 | `make sweeps` | Re-runs the device sweeps behind the geometric program |
 | `make sizing` | Re-runs the geometric program into sizing/comparator_sizes.json |
