@@ -18,7 +18,7 @@ XMD0 VSS VSS D1 D1 sky130_fd_pr__pfet_01v8_lvt W=0.84 L=16 nf=1 ad=0.2436 as=0.2
 
 * Hold the division during ramps
 * The diodes carry only fA at ss, 0 C, so equal MIM capacitors set the ratio there on any ramp shorter than a second
-* At 450 fF each they swamp the gate loads on D1 and D4
+* At 450 fF each they swamp the comparator's gate on D4
 XC8 VDDC D8 sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 XC7 D8 D7 sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 XC6 D7 D6 sky130_fd_pr__cap_mim_m3_1 w=15 l=15
@@ -29,32 +29,37 @@ XC2 D3 D2 sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 XC1 D2 D1 sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 XC0 D1 VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
-* Compare an NMOS VGS with a PMOS VSG
-* The NMOS sees VDDC/9 and the PMOS 5/9 VDDC, so the trip sits near 2.25 (VSG - VGS)
-* The low NMOS tap lets its current grow only about 20 times from the trip to 1.8 V, which bounds the supply current at ff, 70 C
-* W/L of 6 against 0.76 adds a rising n UT ln 8 to the difference and flattens the trip over the corners
-* The trip moves about 25 mV for every 0.1 um of PMOS length, and W of 0.42 um is part of the PMOS threshold
-XMNA DET D1 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMNB DET D1 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMPA DET D4 VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=1.1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPB DET D4 VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=1.1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Set the detector current
+* A native NMOS with its gate on its source conducts from 0 V and needs no bias
+* Its current rises with temperature, which cancels most of the fall of the comparator's VGS with temperature
+* W/L of 2/8 gives 0.12 nA at fs, 0 C, 1.3 nA at tt and 10 nA at ff, 70 C, and L of 8 um holds it nearly flat up to 1.8 V
+XMB M VSS VSS VSS sky130_fd_pr__nfet_05v0_nvt W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Add hysteresis while POR_OK is high
-* Two slightly longer PMOS nearly double the pull-up and lower the falling trip by 60 to 120 mV
-XMS HYST DETB VDDC VDDC sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMHA DET D4 HYST VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=1.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMHB DET D4 HYST VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=1.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Mirror it onto DET
+* lvt devices, because a pfet_01v8 diode needs about 0.75 V at ss, 0 C and would leave the native no headroom near the trip
+* W/L of 1/4 for matching and output resistance, and one copy per branch so that the ratios hold at narrow width
+XMPM M M VDDC VDDC sky130_fd_pr__pfet_01v8_lvt W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPO DET M VDDC VDDC sky130_fd_pr__pfet_01v8_lvt W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Buffer the detector
-* The lvt pull-up against a long NMOS keeps DETB high while VDDC is below 0.5 V and DET only follows it through capacitance
-* L of 1 um holds the lvt pull-up's off current near 1 nA at ff, 70 C
-XMI1P DETB DET VDDC VDDC sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMI1N DETB DET VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMI2P POR_OK DETB VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMI2N POR_OK DETB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Double the pull-up while POR_OK is low
+* The falling trip then meets half the rising trip's current, a hysteresis of about n UT ln 2 times 9/4
+* The switch is a regular-Vt PMOS of W/L 2, which still passes the mirror current at 0.85 V, ss, 0 C
+XMPH HY M VDDC VDDC sky130_fd_pr__pfet_01v8_lvt W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSW DET POR_OK HY VDDC sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Compare 4/9 of VDDC with the native
+* DET falls once this NMOS sinks more than the mirror, so the trip is 9/4 of its VGS at the native's current
+* Both devices are NMOS, so a skewed corner moves them together
+* W/L of 1.4/1 puts the trip near 0.88 V at tt, and the 1.4 um2 gate stays small against the ladder capacitors
+XMN DET D4 VSS VSS sky130_fd_pr__nfet_01v8 W=1.4 L=1 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+
+* Invert DET onto POR_OK
+* L of 0.5 um keeps the off leakage low at ff, 70 C
+XMIP POR_OK DET VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMIN POR_OK DET VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Hold POR_OK low on fast ramps
-* Below about 0.3 V at ss, 0 C no device conducts, and without this 18 fF capacitor POR_OK rides at half of VDDC
+* Without this 18 fF capacitor POR_OK reached 56 mV on the 5 ms ramp at ss, 0 C
 XCO POR_OK VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * Add wire loads
@@ -67,6 +72,7 @@ CW6 D6 VSS 1f
 CW7 D7 VSS 1f
 CW8 D8 VSS 1f
 CW9 DET VSS 1f
-CW10 DETB VSS 1f
+CW10 M VSS 1f
+CW11 HY VSS 1f
 
 .ends bound_por
