@@ -32,19 +32,24 @@ XC0 D1 VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 * Set the detector current
 * A native NMOS with its gate on its source conducts from 0 V and needs no bias
 * Its current rises with temperature, which cancels most of the fall of the comparator's VGS with temperature
-* W/L of 2/8 gives 0.12 nA at fs, 0 C, 1.3 nA at tt and 10 nA at ff, 70 C, and L of 8 um holds it nearly flat up to 1.8 V
-XMB M VSS VSS VSS sky130_fd_pr__nfet_05v0_nvt W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* W/L of 2/24 gives 37 pA at fs, 0 C, 0.4 nA at tt and 3 nA at ff, 70 C, within 2 % from 1.1 V to 1.8 V
+XMB M VSS VSS VSS sky130_fd_pr__nfet_05v0_nvt W=2 L=24 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Mirror it onto DET
+* Mirror it three times onto DET
+* The gain of three puts most of the current on the decision node, which gets 0.11 nA at fs, 0 C
 * lvt devices, because a pfet_01v8 diode needs about 0.75 V at ss, 0 C and would leave the native no headroom near the trip
-* W/L of 1/4 for matching and output resistance, and one copy per branch so that the ratios hold at narrow width
+* Equal copies of W/L 1/4 for matching and output resistance, because width ratios do not hold at narrow width
 XMPM M M VDDC VDDC sky130_fd_pr__pfet_01v8_lvt W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPO DET M VDDC VDDC sky130_fd_pr__pfet_01v8_lvt W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPO1 DET M VDDC VDDC sky130_fd_pr__pfet_01v8_lvt W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPO2 DET M VDDC VDDC sky130_fd_pr__pfet_01v8_lvt W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPO3 DET M VDDC VDDC sky130_fd_pr__pfet_01v8_lvt W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Double the pull-up while POR_OK is low
 * The falling trip then meets half the rising trip's current, a hysteresis of about n UT ln 2 times 9/4
 * The switch is a regular-Vt PMOS of W/L 2, which still passes the mirror current at 0.85 V, ss, 0 C
-XMPH HY M VDDC VDDC sky130_fd_pr__pfet_01v8_lvt W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPH1 HY M VDDC VDDC sky130_fd_pr__pfet_01v8_lvt W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPH2 HY M VDDC VDDC sky130_fd_pr__pfet_01v8_lvt W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPH3 HY M VDDC VDDC sky130_fd_pr__pfet_01v8_lvt W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSW DET POR_OK HY VDDC sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Compare 4/9 of VDDC with the native
@@ -59,7 +64,7 @@ XMIP POR_OK DET VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as
 XMIN POR_OK DET VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Hold POR_OK low on fast ramps
-* Without this 18 fF capacitor POR_OK reached 56 mV on the 5 ms ramp at ss, 0 C
+* Without this 18 fF capacitor POR_OK reached 50 mV on the 5 ms ramp at ss, 0 C, against 14 mV with it
 XCO POR_OK VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * Add wire loads
