@@ -46,7 +46,7 @@ XMPO3 DET M VDDC VDDC sky130_fd_pr__pfet_01v8_lvt W=1 L=4 nf=1 ad=0.29 as=0.29 p
 
 * Double the pull-up while POR_OK is low
 * The falling trip then meets half the rising trip's current, a hysteresis of about n UT ln 2 times 9/4
-* The switch is a regular-Vt PMOS of W/L 2, which still passes the mirror current at 0.85 V, ss, 0 C
+* The switch is a regular-Vt PMOS of W/L 2, which still passes the mirror current at the 0.88 V trip at ss, 0 C
 XMPH1 HY M VDDC VDDC sky130_fd_pr__pfet_01v8_lvt W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPH2 HY M VDDC VDDC sky130_fd_pr__pfet_01v8_lvt W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPH3 HY M VDDC VDDC sky130_fd_pr__pfet_01v8_lvt W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
