@@ -40,10 +40,11 @@ The detector drew 270 nA at ff, 70 C and 1.8 V.
    With the comparator's NMOS gate on a tap at 0.2 VDDC, its current grew about 150 times from the trip point to 1.8 V, and
    an lvt pull-up of 0.42/0.5 leaked 15 nA with its gate near its source. The NMOS gate now sits on the lowest tap
    (VDDC/9), where the current grows about 20 times, and the lvt pull-up is 1 um long against a long NMOS. The current at
-   ff, 70 C and 1.8 V is now 15 nA.
+   ff, 70 C and 1.8 V was then 15 nA. That comparison was later replaced (see the skewed corners below).
 
 A standard-Vt pull-up could not raise the decision node at ss, 0 C.
-   Below about 0.8 V of supply the pfet_01v8 could not lift DETB, so POR_OK never fell. The pull-up stays lvt.
+   Below about 0.8 V of supply the pfet_01v8 could not lift DETB, so POR_OK never fell. The pull-up became lvt. The later
+   detector feeds its decision node from lvt PMOS mirrors for the same reason.
 
 The rising threshold moved with the PMOS width.
    Widening the comparator's PMOS from 0.42 um to 1.26 um raised the trip by about 220 mV through the narrow-width effect,
@@ -62,9 +63,42 @@ POR_OK followed the supply on the fast first cycle of a cold start at ss, 0 C.
    0.012 V.
 
 POR_OK never fell at ss, 0 C on a fast falling ramp.
-   The decision node carries about 1 pA at ss, 0 C, so the detector lags a 0.36 V/ms fall. The por bench now falls over
-   50 ms, and rises over 5 ms as before. On that fast rise the ss_cold threshold reads 0.975 V, against 0.853 V on a
-   100 ms ramp.
+   The decision node carried about 1 pA at ss, 0 C, so the detector lagged a 0.36 V/ms fall, and the bench was made to
+   fall over 50 ms. On the patch VSTORE falls at up to 0.36 V/ms, and runs with 1 mA drawn for 110 us and 170 us at ss,
+   0 C took VSTORE to 0.69 V and 0.26 V with PGOOD still high. The entry below on the fast fall gives the fix.
+
+The rising threshold left its window at sf, 70 C.
+   The trip compared an NMOS VGS with a PMOS VSG, and the skewed corners move the two apart, so sf_hot read 1.113 V on the
+   5 ms ramp. The trip is now 9/4 of an nfet_01v8 VGS at the current of a native nfet_05v0_nvt whose gate sits on its
+   source. Both are NMOS, and the native current rises with temperature, which offsets the fall of VGS. The rising
+   threshold reads 0.857 V to 0.940 V over the five corners, on 100 ms and 5 ms ramps.
+
+POR_OK could not follow a fast fall at ss, 0 C.
+   The mirrored native current now drives the decision node with 0.11 nA at fs, 0 C and 0.22 nA at ss, 0 C, against
+   about 1 pA before. The por bench falls from 1.8 V to 0 V in 5 ms (0.36 V/ms), and the falling threshold on that fall
+   reads 0.765 V to 0.825 V over the five corners. A new row holds it at 0.7 V or more.
+
+A native NMOS with its source on a diode gave too little current in the cold.
+   With the native feeding a diode-connected NMOS, body effect cut its current to 8 pA at fs, 0 C for W/L 1/4, and the
+   output spread by 1.13 to 1.35 times over the corners. The native's source is now on VSS, and a PMOS mirror carries
+   its current.
+
+The comparator's gate loaded the capacitive ladder.
+   An 8/0.5 NMOS on the 3/9 tap moved the tap to 0.32 of VDDC on the rise, so the rising trip read 1.011 V on the 5 ms
+   ramp at tt. A 1.4/1 NMOS on the 4/9 tap reads 0.432 to 0.441 of VDDC rising at tt, and the small residue only adds
+   hysteresis.
+
+The detector drew 32 nA at sf, 70 C.
+   With a 2/8 native and a one-to-one mirror, the native's own branch carried as much current as the decision node. A
+   2/24 native mirrored three times gives the node about the same current at fs, 0 C, and the detector now draws
+   20.1 nA at sf_hot and 1.1 V and 15.5 nA at ff_hot and 1.8 V (1.9 nA at tt and 1.5 V).
+
+A string test in an ngspice control block read false.
+   ``if $ramp eq slow`` always took the else branch, so both passes of the bench's loop read the fast detector. The loop
+   now counts over numbers.
+
+nfet_03v3_nvt has no model in the kit's combined set.
+   It stops ngspice with "could not find a valid modelname". The detector uses nfet_05v0_nvt.
 
 Comparator
 ----------

@@ -35,7 +35,7 @@ the schematic, with junction areas and estimated wire loads.
 | bound_comparator | spice/bound_comparator.spice | Common-gate pair, gain stage, minimum on-time, hold input, one turn-on a half-cycle, trim legs, bias detector, starved gate driver |
 | bound_holdoff | spice/bound_holdoff.spice | Blocks both comparators' turn-on for about 300 us after either gate falls |
 | bound_bias | spice/bound_bias.spice | Weak-inversion beta multiplier (K = 4), start-up, three 10 nA outputs, BIAS_OK |
-| bound_por | spice/bound_por.spice | Power-on detector from a PMOS diode ladder, with hysteresis |
+| bound_por | spice/bound_por.spice | Power-on detector: an NMOS on a PMOS diode ladder against a native NMOS current, with hysteresis |
 | bound_ctrl | spice/bound_ctrl.spice | sky130_fd_sc_hd cells at VDDC: COMP_EN = EN and POR_OK and BIAS_OK, trim decode |
 
 ## Ports of bound_top
