@@ -32,7 +32,9 @@ echo "cold_start: VSTORE from 0 V on 100 nF, run stops past 1.5 V or at 45 ms"
 stop when v(VSTORE) > 1.52
 run
 let tend = time[length(time) - 1]
+let v_end = v(VSTORE)[length(time) - 1]
 echo "run ended at $&tend s"
+echo "v_end = $&v_end"
 
 * Time the thresholds
 let t_store = -1
