@@ -4,15 +4,22 @@ SIGNOFF ?= signoff
 CONFIG ?= signoff/bound.toml
 CORNER ?= tt
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 
-.PHONY: all sim test pytest signoff sweeps sizing clean
+.PHONY: all layout sim test pytest signoff sweeps sizing clean
 
-# Rebuild the comparator sizes for comparison with the committed ones
-all: build/sizing/comparator_sizes.json
+# Rebuild the comparator sizes for comparison with the committed ones, and draw the core
+all: build/sizing/comparator_sizes.json build/layout/bound_core.gds
 
 build/sizing/comparator_sizes.json: sizing/program.py sizing/fit.py sizing/sweep_tt.csv
 	mkdir -p $(dir $@)
 	$(PYTHON) sizing/program.py --output $@
+
+# Core layout, drawn with the klayout module of $(PYTHON_EXE)
+layout: build/layout/bound_core.gds
+
+build/layout/bound_core.gds: layout/core.py spice/bound_core.spice spice/bound_comparator.spice spice/bound_holdoff.spice
+	$(PYTHON_EXE) layout/core.py
 
 # Whole circuit at one corner
 sim:

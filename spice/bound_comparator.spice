@@ -156,21 +156,4 @@ XMNSTARVE NSTARVE G VSS VSS sky130_fd_pr__nfet_01v8 W=3.42 L=1.1 nf=2 ad=0.9918 
 * holds GATE at VSS while EN is low and the bias is still settling
 XMNOFF GATE BIASLOW VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Wire loads
-cwire_g G VSS 2f
-cwire_d D VSS 2f
-cwire_e E VSS 2f
-cwire_qb QB VSS 2f
-cwire_q Q VSS 2f
-cwire_glow GLOW VSS 2f
-cwire_ready READY VSS 2f
-cwire_up UP VSS 2f
-cwire_biaslow BIASLOW VSS 2f
-cwire_freeb FREEB VSS 2f
-cwire_free FREE VSS 2f
-cwire_shb SHB VSS 2f
-cwire_sh SH VSS 2f
-cwire_setb SETB VSS 2f
-cwire_freeok FREEOK VSS 2f
-
 .ends bound_comparator

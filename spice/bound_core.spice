@@ -22,12 +22,4 @@ xcomp2 INN VSS GATE2 HOLD VDDC VSS COMP_EN IB2 TRIM_T0 TRIM_T1 TRIM_T2 bound_com
 * Shared hold-off
 xhold GATE1 GATE2 HOLD VDDC VSS IB3 bound_holdoff
 
-* Wire loads
-cwire_inp INP VSS 300f
-cwire_inn INN VSS 300f
-cwire_gate1 GATE1 VSS 5f
-cwire_gate2 GATE2 VSS 5f
-cwire_hold HOLD VSS 5f
-cwire_enable COMP_EN VSS 5f
-
 .ends bound_core

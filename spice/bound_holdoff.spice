@@ -49,9 +49,4 @@ XMAN2 AND1 LIVE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0
 XMHP HOLD HOLDB VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMHN HOLD HOLDB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Add wire loads
-CW1 LIVE VSS 2f
-CW2 DIODE VSS 2f
-CW3 NORG VSS 2f
-
 .ends bound_holdoff
