@@ -242,7 +242,7 @@ def draw_tracks(cell, channels, trunks, ends={}):
             if net in trunks:
                 xs.append(trunks[net])
             xs += ends.get(net, [])
-            rect(cell, "m3", min(xs) - 0.2, low, max(xs) + 0.2, high)
+            rect(cell, "m3", min(xs) - 0.2, low, max(max(xs) + 0.2, min(xs) + 0.8), high)
             if net in trunks:
                 x = trunks[net]
                 rect(cell, "via3", x - 0.1, (low + high) / 2 - 0.1, x + 0.1, (low + high) / 2 + 0.1)
@@ -261,7 +261,7 @@ def block(name, plan, parts, ports):
     for kind, net, entries, minimum in plan:
         if kind == "cap":
             pins, end, top = place_caps(cell, 1.0, y + 1.5, entries, parts)
-            top += 1.5
+            top, cap_right = top + 1.5, end
         else:
             pins, end, top = place_group(cell, 0.0, y, kind, net, entries, parts, counts)
         tracks, y = channel(cell, top + 0.5, pins, {}, minimum)
@@ -269,19 +269,30 @@ def block(name, plan, parts, ports):
         y += 0.5
         right = max(right, end)
 
-    # Give a trunk to each port and to each net that several channels use
-    used = {}
-    for _, tracks in channels:
+    # Give a trunk to each port and to each net that several channels use, near the middle of its pins
+    used, centre = {}, {}
+    for pins, tracks in channels:
         for net in tracks:
             used[net] = used.get(net, 0) + 1
-    shared = [net for net in used if used[net] > 1 and net not in ports] + list(ports)
-    trunks = {net: right + 1.5 + index * PITCH for index, net in enumerate(shared)}
+            xs = [pin.x for pin in pins if pin.net == net]
+            centre.setdefault(net, []).extend(xs)
+    shared = [net for net in used if used[net] > 1 or net in ports]
+    wanted = {net: sum(centre[net]) / len(centre[net]) for net in shared}
+
+    # Keep the trunks that reach the capacitors' channel clear of their plates
+    for net in channels[-1][1] if plan[-1][0] == "cap" else []:
+        if net in wanted:
+            wanted[net] = max(wanted[net], cap_right + 1.0)
+    trunks, x = {}, -1.0
+    for net in sorted(shared, key=lambda net: wanted[net]):
+        x = snap(max(wanted[net], x + PITCH))
+        trunks[net] = x
     draw_tracks(cell, channels, trunks)
     for net, x in trunks.items():
         levels = [(low + high) / 2 for _, tracks in channels for other, (low, high) in tracks.items() if other == net]
         low = 0.0 if net in ports else min(levels) - 0.2
         rect(cell, "m4", x - 0.17, low, x + 0.17, max(levels) + 0.2)
-    return cell, {net: trunks[net] for net in ports}, right + 1.5 + len(shared) * PITCH, y
+    return cell, {net: trunks[net] for net in ports}, max(right, x + 1.0), y
 
 
 # Floor plan
@@ -293,22 +304,21 @@ COMPARATOR = [
                    "XMPARMINV", "XMPREADY", "XMPREADYOFF", "XMPQ", "XMPHOLD", "XMPPUSHQ", "XMPPUSHREADY"], 0),
     ("p", "VSS", ["dummy", "XMNREF", "XMNSENSE", "XMNSENSE", "XMNREF", "dummy", "XMNGAIN", "XMNCLAMP", "XMNTRIM0",
                   "XMNTRIM1", "XMNTRIM2", "XMNARMINV", "XMNREADY", "XMNQ", "XMNHOLD"], 0),
-    ("p", "VSS", ["XMNSETFREE", "XMNSET", "XMNSETHOLD", "XMNSETREADY", "XMNKEEP", "XMNKEEPARM", "XMNKEEPE", "XMNKEEPT",
-                  "XMNENABLE", "XMNSETB1", "XMNSETB2", "XMNSETB3"], 0),
-    ("p", "VSS", ["XMNUP", "XMNBIASLOW", "XMNFREECLEAR", "XMNFREEB", "XMNFREEOK", "XMNTIMERRESET", "XMNTIMEOUT"], 0),
+    # Unit fingers of PB in one array, the middle three columns a Latin square of REF, SENSE and BIAS
+    ("n", "VDDC", ["dummy", "XMPTRIM0A", "XMPTRIM0B", "XMPGAIN", "XMPREF", "XMPSENSE", "XMPBIAS", "XMPGAIN", "XMPTRIM1A",
+                   "XMPTRIM1B", "dummy"], 14),
+    ("n", "VDDC", ["dummy", "XMPTRIM2A", "XMPTRIM2B", "XMPPUSH", "XMPSENSE", "XMPBIAS", "XMPREF", "XMPPUSH",
+                   "XMPREADYSRC", "dummy", "dummy"], 14),
+    ("n", "VDDC", ["dummy", "XMPTIMERA", "XMPTIMERB", "XMPBIAS", "XMPBIAS", "XMPREF", "XMPSENSE", "XMPUPA", "XMPUPB",
+                   "dummy", "dummy"], 14),
     ("n", "VDDC", ["XMPSET", "XMPSETHOLD", "XMPSETREADY", "XMPSETFREE", "XMPKEEP", "XMPKEEPARM", "XMPKEEPE", "XMPKEEPT",
                    "XMPENABLE", "XMPSETB1", "XMPSETB2", "XMPSETB3", "XMPBIASLOW", "XMPFREESET", "XMPFREEEN", "XMPFREEB",
                    "XMPFREEOK", "XMPTIMERON", "XMPTIMEOUT"], 0),
-    # Unit fingers of PB in one array, the middle three columns a Latin square of REF, SENSE and BIAS
-    ("n", "VDDC", ["dummy", "XMPTRIM0A", "XMPTRIM0B", "XMPUPA", "XMPREF", "XMPSENSE", "XMPBIAS", "XMPUPB", "XMPTRIM1A",
-                   "XMPTRIM1B", "dummy"], 14),
-    ("n", "VDDC", ["dummy", "XMPTRIM2A", "XMPTRIM2B", "XMPGAIN", "XMPSENSE", "XMPBIAS", "XMPREF", "XMPGAIN", "XMPPUSH",
-                   "XMPPUSH", "dummy"], 14),
-    ("n", "VDDC", ["dummy", "XMPTIMERA", "XMPTIMERB", "XMPBIAS", "XMPBIAS", "XMPREF", "XMPSENSE", "XMPREADYSRC", "dummy",
-                   "dummy", "dummy"], 14),
+    ("p", "VSS", ["XMNSETFREE", "XMNSET", "XMNSETHOLD", "XMNSETREADY", "XMNKEEP", "XMNKEEPARM", "XMNKEEPE", "XMNKEEPT",
+                  "XMNENABLE", "XMNSETB1", "XMNSETB2", "XMNSETB3"], 0),
+    ("p", "VSS", ["XMNUP", "XMNBIASLOW", "XMNFREECLEAR", "XMNFREEB", "XMNFREEOK", "XMNTIMERRESET", "XMNTIMEOUT"], 0),
     ("cap", None, ["XCTIMER", "XCFREE"], 0),
 ]
-# Trunks from the rows outwards, so the drain and gate trunks run furthest from the charge nodes
 COMPARATOR_PORTS = ["VSS", "VDDC", "REF", "EN", "IB", "T0", "T1", "T2", "HOLD", "GATE", "SENSE"]
 
 HOLDOFF = [
