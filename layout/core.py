@@ -322,9 +322,11 @@ COMPARATOR = [
 COMPARATOR_PORTS = ["VSS", "VDDC", "REF", "EN", "IB", "T0", "T1", "T2", "HOLD", "GATE", "SENSE"]
 
 HOLDOFF = [
-    ("p", "VSS", ["XMNN1", "XMNN2", "XMON", "XMCLR", "XMCMP", "XMPASS", "XMAN1", "XMAN2", "XMHN"], 0),
-    ("n", "VDDC", ["XMNP1", "XMNP2", "XMOP", "XMSET", "XMAP1", "XMAP2", "XMHP", "XMOFF", "XMD", "XMQ", "XMK1", "XMK2",
-                   "XMT"], 0),
+    ("p", "VSS", ["XMNN1", "XMNN2", "XMON", "XMAN1", "XMAN2", "XMHN", "XMPASS"], 0),
+    ("n", "VDDC", ["XMNP1", "XMNP2", "XMOP", "XMAP1", "XMAP2", "XMHP", "XMSET", "XMOFF", "XMD", "XMQ"], 0),
+    # Ramp devices two rows away from the gates
+    ("p", "VSS", ["XMCLR", "XMCMP"], 0),
+    ("n", "VDDC", ["XMK1", "XMK2", "XMT"], 0),
     ("cap", None, ["XCT"], 0),
 ]
 HOLDOFF_PORTS = ["VSS", "VDDC", "IB", "HOLD", "GATE1", "GATE2"]
@@ -349,16 +351,17 @@ def core():
         "bound_holdoff", HOLDOFF, found["bound_holdoff"]["parts"], HOLDOFF_PORTS)
     parts = found["bound_core"]["parts"]
 
-    # Place the power stage in its outer ring
-    width = 2 * comparator_width + holdoff_width + 6.0
-    pins, height = [], 0.0
-    for kind, net, entries, x in (("p", "VSS", ["XMN1"], 4.0), ("n", "VSTORE", ["XMP1", "XMP2"], width / 2 - 10.0),
-                                  ("p", "VSS", ["XMN2"], width - 12.0)):
-        found_pins, _, group_top = place_group(top, x, 1.41, kind, net, entries, parts, {entry: 1 for entry in entries}, True)
+    # Place the switches beside the PMOS pair in the power stage's outer ring
+    power, pins, x, height = layout.create_cell("bound_power"), [], 1.41, 0.0
+    for kind, net, entries in (("p", "VSS", ["XMN1"]), ("n", "VSTORE", ["XMP1", "XMP2"]), ("p", "VSS", ["XMN2"])):
+        found_pins, x, group_top = place_group(power, x, 1.41, kind, net, entries, parts, {entry: 1 for entry in entries}, True)
         pins += found_pins
-        height = max(height, group_top)
-    pins.append(ring(top, 0.0, 0.0, width, height + 1.0, "p", "VSS"))
-    rect(top, "psdm", 0.535, 0.535, width - 0.535, 0.875)
+        x, height = x + 2.0, max(height, group_top)
+    pins.append(ring(power, 0.0, 0.0, x - 0.59, height + 1.0, "p", "VSS"))
+    width = 2 * comparator_width + holdoff_width + 6.0
+    shift = snap((width - x) / 2)
+    top.insert(db.DCellInstArray(power.cell_index(), db.DTrans(shift, 0.0)))
+    pins = [Pin(pin.net, pin.x + shift, pin.y, pin.width, pin.layer) for pin in pins]
 
     # Place the comparators, mirrored about the hold-off, above the top channel
     base = height + 1.0 + 0.5 + len(TOP_TRACKS) * PITCH + 4 * POWER_TRACK + 1.5
@@ -387,6 +390,8 @@ def picture():
     import klayout.lay as lay
     view = lay.LayoutView()
     view.load_layout(str(GDS))
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
     colours = {"nwell": 0x9fb8d8, "diff": 0x3a9a3a, "tap": 0x2a6a2a, "poly": 0xc03030, "m2": 0x6060d0, "m3": 0xd0a030,
                "m4": 0x30a0a0, "capm": 0x806040}
     view.clear_layers()
