@@ -1,7 +1,6 @@
 # BOUND core layout
 
 import pathlib
-import re
 import sys
 
 import klayout.db as db
@@ -18,8 +17,9 @@ LAYERS = {
 }
 
 GRID = 0.005
-PITCH = 0.7            # met3 tracks and met4 trunks
+PITCH = 0.7
 TRACK = 0.34
+SPACE = 0.36
 POWER_TRACK = 1.2
 POWER_NETS = {"INP", "INN", "VSTORE", "VSS"}
 layout = db.Layout()
@@ -35,7 +35,7 @@ def rect(cell, layer, x0, y0, x1, y1):
 
 
 def cuts(cell, layer, x0, y0, x1, y1, size, space):
-    """Fill a box with square cuts, centred on the grid."""
+    """Square cuts filling a box"""
     pitch = size + space
     count_x = max(1, int((x1 - x0 - size) / pitch + 1e-6) + 1)
     count_y = max(1, int((y1 - y0 - size) / pitch + 1e-6) + 1)
@@ -48,7 +48,7 @@ def cuts(cell, layer, x0, y0, x1, y1, size, space):
 
 
 def up_to_m2(cell, x, y):
-    """Contact stack from li at a point to a met2 pad."""
+    """Contacts from li to a met2 pad"""
     rect(cell, "li", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
     rect(cell, "mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
     rect(cell, "m1", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
@@ -57,7 +57,7 @@ def up_to_m2(cell, x, y):
 
 
 class Pin:
-    """A terminal that a stub carries up into the channel above its row."""
+    """Terminal that a stub carries into a channel"""
 
     def __init__(self, net, x, y, width=0.28, layer="m2"):
         self.net, self.x, self.y, self.width, self.layer = net, snap(x), snap(y), width, layer
@@ -65,15 +65,15 @@ class Pin:
 
 # Devices
 
-def mosfet(cell, x, y, kind, finger_w, length, fingers, nets, power=False):
-    """Fingers on one diffusion, sources on even regions, gates strapped above."""
+def mosfet(cell, x, y, finger_w, length, fingers, nets, power=False):
+    """Fingers on one diffusion, sources on the even regions"""
     drain, gate, source = nets
     sd = 0.6 if power else 0.3
     right = x + fingers * length + (fingers + 1) * sd
     rect(cell, "diff", x, y, right, y + finger_w)
     pins = []
 
-    # Contact each source and drain region
+    # Contact each source and drain
     count = max(1, int((finger_w - 0.13 - 0.17) / 0.34 + 1e-6) + 1)
     span = (count - 1) * 0.34 + 0.17
     first_cut = y + int((finger_w - span) / 2 / GRID + 1e-6) * GRID
@@ -86,20 +86,20 @@ def mosfet(cell, x, y, kind, finger_w, length, fingers, nets, power=False):
         rect(cell, "li", centre - 0.085, bottom, centre + 0.085, top)
         cuts(cell, "mcon", centre - 0.085, bottom + 0.06, centre + 0.085, top - 0.06, 0.17, 0.19)
         rect(cell, "m1", centre - metal / 2, bottom, centre + metal / 2, top)
+        # Take a power device's current up the whole column
         via_bottom = bottom + 0.085 if power else top - 0.235
         cuts(cell, "via", centre - 0.075, via_bottom, centre + 0.075, top - 0.085, 0.15, 0.17)
         pins.append(Pin(source if region % 2 == 0 else drain, centre, via_bottom - 0.085, sd - 0.06 if power else 0.28))
 
-    # Draw the fingers and their strap
+    # Draw the fingers and strap them above the diffusion
     strap = y + finger_w + 0.2
     first = x + sd
     for finger in range(fingers):
         left = first + finger * (sd + length)
         rect(cell, "poly", left, y - 0.13, left + length, strap + 0.35)
-    if length >= 1:
-        contact = first + length / 2
-    else:
-        contact = right + 0.45
+
+    # Contact a long gate over its first finger, a short one beyond the diffusion
+    contact = first + length / 2 if length >= 1 else right + 0.45
     rect(cell, "poly", first, strap, max(right - sd, contact + 0.175), strap + 0.35)
     rect(cell, "licon", contact - 0.085, strap + 0.09, contact + 0.085, strap + 0.26)
     rect(cell, "npc", contact - 0.185, strap - 0.01, contact + 0.185, strap + 0.36)
@@ -109,13 +109,13 @@ def mosfet(cell, x, y, kind, finger_w, length, fingers, nets, power=False):
 
 
 def mim(cell, x, y, width, height, top, bottom):
-    """MIM capacitor, both plates brought up on met4 stubs."""
+    """MIM capacitor with both plates on met4 stubs"""
     rect(cell, "capm", x, y, x + width, y + height)
     rect(cell, "m3", x - 0.2, y - 0.2, x + width + 0.2, y + height + 1.0)
     cuts(cell, "via3", x + 0.3, y + 0.3, x + width - 0.3, y + height - 0.3, 0.2, 0.4)
     rect(cell, "m4", x + 0.1, y + 0.1, x + width - 0.1, y + height - 0.1)
 
-    # Take the bottom plate from a tab above the capm
+    # Take the bottom plate from a tab above the capm, since met3 under the capm is the device itself
     tab = x + 0.4
     rect(cell, "via3", tab - 0.1, y + height + 0.5, tab + 0.1, y + height + 0.7)
     pins = [Pin(top, x + width / 2, y + height - 0.5, 0.34, "m4"), Pin(bottom, tab, y + height + 0.435, 0.34, "m4")]
@@ -123,7 +123,7 @@ def mim(cell, x, y, width, height, top, bottom):
 
 
 def ring(cell, x0, y0, x1, y1, kind, net):
-    """Tap ring 0.41 wide with li and met1 over it; returns its pin at the top-left corner."""
+    """Tap ring with li and met1, its pin at the top-left corner"""
     implant = "psdm" if kind == "p" else "nsdm"
     for a, b, c, d in ((x0, y0, x1, y0 + 0.41), (x0, y1 - 0.41, x1, y1), (x0, y0, x0 + 0.41, y1), (x1 - 0.41, y0, x1, y1)):
         rect(cell, "tap", a, b, c, d)
@@ -136,6 +136,8 @@ def ring(cell, x0, y0, x1, y1, kind, net):
         cuts(cell, "mcon", a + 0.12, b + 0.12, c - 0.12, d - 0.12, 0.17, 0.33)
     if kind == "n":
         rect(cell, "nwell", x0 - 0.18, y0 - 0.18, x1 + 0.18, y1 + 0.18)
+
+    # Contact the ring at its corner
     corner_x, corner_y = x0 + 0.205, y1 - 0.205
     rect(cell, "via", corner_x - 0.075, corner_y - 0.075, corner_x + 0.075, corner_y + 0.075)
     return Pin(net, corner_x, corner_y - 0.16)
@@ -144,7 +146,7 @@ def ring(cell, x0, y0, x1, y1, kind, net):
 # Schematic sizes and nets
 
 def subcircuits(*names):
-    """Devices of each subcircuit: nets, model and parameters."""
+    """Nets, model and parameters of each device"""
     found = {}
     for name in names:
         current = None
@@ -166,7 +168,9 @@ def subcircuits(*names):
 # Rows and channels
 
 def place_group(cell, x, y, kind, net, entries, parts, counts, power=False):
-    """Devices left to right in one tap ring; a dummy copies its neighbour's finger."""
+    """Devices left to right in one tap ring"""
+
+    # Split each device evenly over its places in the plan; a dummy copies its neighbour's finger
     sizes = []
     for entry in entries:
         if entry == "dummy":
@@ -190,7 +194,7 @@ def place_group(cell, x, y, kind, net, entries, parts, counts, power=False):
             nets = parts[entry][0][:3]
             if parts[entry][0][3] != net:
                 sys.exit(f"{entry}: body {parts[entry][0][3]} is not the ring's {net}")
-        found, right = mosfet(cell, left, bottom, "n" if kind == "p" else "p", finger_w, length, fingers, nets, power)
+        found, right = mosfet(cell, left, bottom, finger_w, length, fingers, nets, power)
         pins += found
         left, top = right + 0.6, max(top, bottom + finger_w + 0.55)
 
@@ -202,7 +206,7 @@ def place_group(cell, x, y, kind, net, entries, parts, counts, power=False):
 
 
 def place_caps(cell, x, y, entries, parts):
-    """MIM capacitors side by side, 2 um apart."""
+    """MIM capacitors side by side"""
     pins, top = [], y
     for entry in entries:
         (top_net, bottom_net), model, values = parts[entry]
@@ -214,13 +218,13 @@ def place_caps(cell, x, y, entries, parts):
 
 
 def channel(cell, bottom, pins, widths, minimum=0):
-    """One met3 track per net, bottom up in order of first use; stubs end on their own track."""
+    """One met3 track per net, in order of first use, and a stub from each pin to its track"""
     tracks, y = {}, bottom
     for pin in pins:
         if pin.net not in tracks:
             width = widths.get(pin.net, TRACK)
             tracks[pin.net] = (y, y + width)
-            y += width + 0.36
+            y += width + SPACE
     for pin in pins:
         low, high = tracks[pin.net]
         half = pin.width / 2
@@ -231,17 +235,20 @@ def channel(cell, bottom, pins, widths, minimum=0):
         inset = 0.04 if pin.layer == "m2" else 0.065
         cuts(cell, "via2" if pin.layer == "m2" else "via3", pin.x - half + inset, low + 0.07, pin.x + half - inset, high - 0.07,
              0.2, 0.2)
-    return tracks, max(y - 0.36, bottom + minimum * PITCH)
+    return tracks, max(y - SPACE, bottom + minimum * PITCH)
 
 
-def draw_tracks(cell, channels, trunks, ends={}):
-    """Tracks from their first pin to their last, or on to the net's trunk or a given end."""
+def draw_tracks(cell, channels, trunks, ends=None):
+    """Tracks from the first pin to the last, the trunk or a given end"""
+    ends = ends or {}
     for pins, tracks in channels:
         for net, (low, high) in tracks.items():
             xs = [x for pin in pins if pin.net == net for x in (pin.x - pin.width / 2, pin.x + pin.width / 2)]
             if net in trunks:
                 xs.append(trunks[net])
             xs += ends.get(net, [])
+
+            # Keep a track with one pin above the met3 minimum area
             rect(cell, "m3", min(xs) - 0.2, low, max(max(xs) + 0.2, min(xs) + 0.8), high)
             if net in trunks:
                 x = trunks[net]
@@ -249,7 +256,7 @@ def draw_tracks(cell, channels, trunks, ends={}):
 
 
 def block(name, plan, parts, ports):
-    """Rows bottom up, each with its channel above; met4 trunks to the right; ports reach the bottom edge."""
+    """Rows bottom up, each with its channel above, joined by met4 trunks; ports reach the bottom edge"""
     cell = layout.create_cell(name)
     counts = {}
     for _, _, entries, _ in plan:
@@ -292,7 +299,7 @@ def block(name, plan, parts, ports):
         levels = [(low + high) / 2 for _, tracks in channels for other, (low, high) in tracks.items() if other == net]
         low = 0.0 if net in ports else min(levels) - 0.2
         rect(cell, "m4", x - 0.17, low, x + 0.17, max(levels) + 0.2)
-    return cell, {net: trunks[net] for net in ports}, max(right, x + 1.0), y
+    return cell, {net: trunks[net] for net in ports}, max(right, x + 1.0)
 
 
 # Floor plan
@@ -304,7 +311,8 @@ COMPARATOR = [
                    "XMPARMINV", "XMPREADY", "XMPREADYOFF", "XMPQ", "XMPHOLD", "XMPPUSHQ", "XMPPUSHREADY"], 0),
     ("p", "VSS", ["dummy", "XMNREF", "XMNSENSE", "XMNSENSE", "XMNREF", "dummy", "XMNGAIN", "XMNCLAMP", "XMNTRIM0",
                   "XMNTRIM1", "XMNTRIM2", "XMNARMINV", "XMNREADY", "XMNQ", "XMNHOLD"], 0),
-    # Unit fingers of PB in one array, the middle three columns a Latin square of REF, SENSE and BIAS
+    # Unit fingers of PB in one array. The middle three columns are a Latin square of REF, SENSE and BIAS, and the
+    # rows get equal channels so that the square keeps its centroid
     ("n", "VDDC", ["dummy", "XMPTRIM0A", "XMPTRIM0B", "XMPGAIN", "XMPREF", "XMPSENSE", "XMPBIAS", "XMPGAIN", "XMPTRIM1A",
                    "XMPTRIM1B", "dummy"], 14),
     ("n", "VDDC", ["dummy", "XMPTRIM2A", "XMPTRIM2B", "XMPPUSH", "XMPSENSE", "XMPBIAS", "XMPREF", "XMPPUSH",
@@ -337,7 +345,9 @@ TOP_TRACKS = ["VSS", "INP", "INN", "VSTORE", "GATE1", "GATE2", "HOLD", "VDDC", "
 
 
 def label(cell, net, low, high, x):
-    """Port label: text over a pin shape on the track."""
+    """Port label"""
+
+    # Magic makes a port only of a text that lies on a pin shape
     rect(cell, "m3pin", x, low, x + 2.0, high)
     cell.shapes(layout.layer(*LAYERS["m3label"])).insert(db.DText(net, snap(x + 1.0), snap((low + high) / 2)))
 
@@ -345,9 +355,9 @@ def label(cell, net, low, high, x):
 def core():
     found = subcircuits("bound_core", "bound_comparator", "bound_holdoff")
     top = layout.create_cell("bound_core")
-    comparator, comparator_ports, comparator_width, comparator_height = block(
+    comparator, comparator_ports, comparator_width = block(
         "bound_comparator", COMPARATOR, found["bound_comparator"]["parts"], COMPARATOR_PORTS)
-    holdoff, holdoff_ports, holdoff_width, holdoff_height = block(
+    holdoff, holdoff_ports, holdoff_width = block(
         "bound_holdoff", HOLDOFF, found["bound_holdoff"]["parts"], HOLDOFF_PORTS)
     parts = found["bound_core"]["parts"]
 
@@ -364,7 +374,8 @@ def core():
     pins = [Pin(pin.net, pin.x + shift, pin.y, pin.width, pin.layer) for pin in pins]
 
     # Place the comparators, mirrored about the hold-off, above the top channel
-    base = height + 1.0 + 0.5 + len(TOP_TRACKS) * PITCH + 4 * POWER_TRACK + 1.5
+    widths = {net: POWER_TRACK if net in POWER_NETS else TRACK for net in TOP_TRACKS}
+    base = height + 1.5 + sum(widths.values()) + (len(TOP_TRACKS) - 1) * SPACE + 1.0
     placements = (("xcomp1", comparator, comparator_ports, db.DTrans(db.DTrans.M90, comparator_width, base)),
                   ("xhold", holdoff, holdoff_ports, db.DTrans(comparator_width + 3.0, base)),
                   ("xcomp2", comparator, comparator_ports, db.DTrans(width - comparator_width, base)))
@@ -377,7 +388,7 @@ def core():
 
     # Route the top channel and label the ports
     pins.sort(key=lambda pin: TOP_TRACKS.index(pin.net))
-    tracks, _ = channel(top, height + 1.5, pins, {net: POWER_TRACK for net in POWER_NETS})
+    tracks, _ = channel(top, height + 1.5, pins, widths)
     starts = {net: min(pin.x for pin in pins if pin.net == net) - 2.6 for net in found["bound_core"]["ports"]}
     draw_tracks(top, [(pins, tracks)], {}, {net: [x] for net, x in starts.items()})
     for net, x in starts.items():
@@ -386,7 +397,7 @@ def core():
 
 
 def picture():
-    """Small plot of the wells, diffusion, poly and the three routing metals."""
+    """Plot of wells, diffusion, poly, capm and the upper metals"""
     import klayout.lay as lay
     view = lay.LayoutView()
     view.load_layout(str(GDS))
