@@ -4,7 +4,8 @@
 
 * Enables
 xenable EN POR_OK BIAS_OK VSS VSS VDDC VDDC COMP_EN sky130_fd_sc_hd__and3_1
-xbias EN VSS VSS VDDC VDDC BIAS_EN sky130_fd_sc_hd__buf_1
+* POR_OK also gates the reference, so that a power-on cycle clears its start-up flag and BIAS_OK
+xbias EN POR_OK VSS VSS VDDC VDDC BIAS_EN sky130_fd_sc_hd__and2_1
 xpgood POR_OK VSS VSS VDDC VDDC PGOOD sky130_fd_sc_hd__buf_1
 
 * Trim decode
