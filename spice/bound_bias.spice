@@ -57,11 +57,25 @@ XMO2B IB2 VGN VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=6 nf=1 ad=0.435 as=0.435 p
 XMO3A IB3 VGN VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=6 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMO3B IB3 VGN VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=6 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* Compare a further copy against the reset device
-* The copy charges the MIM capacitor first, so BIAS_OK rises some 20 us after the reference runs
-XMK1 OKS VGP VDDC VDDC sky130_fd_pr__pfet_01v8_lvt W=1.5 L=6 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* Copy an output into a comparator's bias diode
+* The replica has the comparators' own headroom, so BIAS_OK waits until an output can deliver its current
+XMR1 RD VGN VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=6 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMR2 RD RD VDDC VDDC sky130_fd_pr__pfet_01v8 W=2 L=5.05 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
+
+* Compare half the replica with a third of a unit
+* BIAS_OK rises only once the replica carries about two thirds of a unit. A leakage floor (an lvt device
+* twice XMP3's size, mirrored) is added to the threshold, so the loop's own leakage state cannot raise it
+XMK1 OKS RD VDDC VDDC sky130_fd_pr__pfet_01v8 W=1 L=5.05 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMKT1 OKS VGN KT1 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=6 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMKT2 KT1 VGN KT2 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=6 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMKT3 KT2 VGN VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=6 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMKL1 FLOOR VDDC VDDC VDDC sky130_fd_pr__pfet_01v8_lvt W=3 L=6 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMKL2 FLOOR FLOOR VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=6 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMKL3 OKS FLOOR VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=6 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMK2 OKS ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCK OKS VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* Filter the start-up transient
+XCK OKS VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * Buffer BIAS_OK
 * The first stage is long to limit its crossover current while OKS ramps
@@ -78,5 +92,9 @@ CW4 VGN VSS 2f
 CW5 VGP VSS 2f
 CW6 ENB VSS 1f
 CW7 OKB VSS 1f
+CW8 RD VSS 2f
+CW9 KT1 VSS 1f
+CW10 KT2 VSS 1f
+CW11 FLOOR VSS 1f
 
 .ends bound_bias
