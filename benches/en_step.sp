@@ -5,7 +5,7 @@ BOUND enable step at the conduction peak
 .param vpk=1.8
 .param tedge=6.25m
 
-* Harvester
+* Harvester of the stepped rectifier
 vharvest hsrc INN sin(0 {vpk} 200)
 rsource hsrc hcoil 2k
 rcoil hcoil hl 0.63
@@ -24,20 +24,37 @@ rtrim0 0 TRIM0 1k
 
 xtop INP INN VSTORE VSTORE 0 EN TRIM1 TRIM0 PGOOD bound_top
 
-.save v(VSTORE) v(xtop.xcore.GATE1) v(xtop.xcore.GATE2)
+* Same rectifier with EN held low
+* The droop is read against this copy over the same time points, so that the passive charging cancels.
+vharvest_ref hsrc_ref INN_REF sin(0 {vpk} 200)
+rsource_ref hsrc_ref hcoil_ref 2k
+rcoil_ref hcoil_ref hl_ref 0.63
+lcoil_ref hl_ref INP_REF 5m
+cstore_ref VSTORE_REF 0 100n
+.ic v(VSTORE_REF)={vdd}
+ren_ref 0 EN_REF 1k
+rtrim1_ref 0 TRIM1_REF 1k
+rtrim0_ref 0 TRIM0_REF 1k
+xref INP_REF INN_REF VSTORE_REF VSTORE_REF 0 EN_REF TRIM1_REF TRIM0_REF PGOOD_REF bound_top
+
+.save v(VSTORE) v(VSTORE_REF) v(xtop.xcore.GATE1) v(xtop.xcore.GATE2)
 .tran 10u 16.5m 0 2u
 
 .control
 set num_threads=1
-echo "en_step: EN rises at 6.25 ms, the run ends two cycles later"
+echo "en_step: EN rises at 6.25 ms beside a copy held disabled, the run ends two cycles later"
 run
 
-* Measure the droop over two cycles after the edge
+* Measure the droop against the disabled copy
 let v_edge = -1
-let v_low = -1
+let v_edge_ref = -1
+let droop = -1
 meas tran v_edge find v(VSTORE) at=6.25m
-meas tran v_low min v(VSTORE) from=6.25m to=16.25m
-let droop_mv = 1e3 * (v_edge - v_low)
+meas tran v_edge_ref find v(VSTORE_REF) at=6.25m
+let shortfall = v(VSTORE_REF) - v(VSTORE)
+meas tran droop max shortfall from=6.25m to=16.25m
+let droop_mv = 1e3 * droop
+echo "VSTORE at the edge: $&v_edge V stepped, $&v_edge_ref V disabled"
 
 * Mark the gate rising edges
 let npoints = length(time)
@@ -70,7 +87,7 @@ end
 
 * Print only what was measured
 if v_edge > 0
-  if v_low > 0
+  if droop > -1
     echo "droop_mv = $&droop_mv"
   end
 end

@@ -1,0 +1,120 @@
+BOUND brown-out dip inside a conduction
+
+.include ../spice/bound_top.spice
+
+.param vpk=1.8
+.param vstart=1.3
+.param rl=47k
+
+* Harvester
+vharvest hsrc INN sin(0 {vpk} 200)
+rsource hsrc hcoil 2k
+rcoil hcoil hl 0.63
+lcoil hl INP 5m
+
+* Storage with its load and the dip load
+cstore VSTORE 0 100n
+.ic v(VSTORE)={vstart}
+rload VSTORE 0 {rl}
+idip VSTORE 0 dc 0
+
+* Meter the power stage and the control apart
+vpower VSTORE VSTORE_PIN 0
+vcontrol VSTORE VDDC_PIN 0
+
+* Static inputs at VDDC levels
+ren VDDC_PIN EN 1k
+rtrim1 0 TRIM1 1k
+rtrim0 0 TRIM0 1k
+
+xtop INP INN VSTORE_PIN VDDC_PIN 0 EN TRIM1 TRIM0 PGOOD bound_top
+
+.save v(VSTORE) i(vpower) v(xtop.xcore.GATE1) v(xtop.xcore.GATE2) v(PGOOD)
+
+.control
+set num_threads=1
+echo "brownout_dip: VSTORE from 1.3 V into 47 kOhm, dipped inside the second conduction of MN2"
+
+* Stop at MN2's turn-on in the second cycle
+stop when time > 5m when v(xtop.xcore.GATE2) > 0.6
+tran 2u 25m 0 2u
+let t_gate = time[length(time) - 1]
+echo "brownout_dip: GATE2 rose at $&t_gate s"
+delete all
+
+* Start the dip after the minimum on-time, so that only the comparator holds the switch on
+let t_start = t_gate + 300u
+stop when time > $&t_start
+resume
+delete all
+alter idip dc = 1m
+
+* End the dip at 0.5 V, or after 300 us if the source keeps VSTORE up
+let t_limit = t_start + 300u
+stop when v(VSTORE) < 0.5
+stop when time > $&t_limit
+resume
+let t_end = time[length(time) - 1]
+delete all
+alter idip dc = 0
+resume
+
+* Read the dip
+let v_dip = -1
+meas tran v_dip min v(VSTORE) from=$&t_start to=$&t_end
+let dip_us = 1e6 * (t_end - t_start)
+echo "brownout_dip: 1 mA drawn for $&dip_us us"
+
+* Take the largest current from VSTORE into the power stage
+* Only reverse conduction through a switch and the PMOS pair draws from VSTORE, so its positive part is the short.
+let i_short = -1
+meas tran i_short max i(vpower) from=$&t_start to=25m
+let short_ma = 1e3 * i_short
+
+* Mark the gate rising edges
+let npoints = length(time)
+let half = v(VSTORE) / 2
+let on1 = v(xtop.xcore.GATE1) gt half
+let on2 = v(xtop.xcore.GATE2) gt half
+let rise1 = (on1[1,npoints-1] - on1[0,npoints-2]) gt 0.5
+let rise2 = (on2[1,npoints-1] - on2[0,npoints-2]) gt 0.5
+let tnext = time[1,npoints-1]
+
+* Count the turn-ons in the last two cycles
+let worst = 1
+let cycle = 0
+while cycle < 2
+  let tstart = 15m + cycle * 5m
+  let window = (tnext ge tstart) * (tnext lt tstart + 5m)
+  let count1 = mean(rise1 * window) * length(window)
+  let count2 = mean(rise2 * window) * length(window)
+  echo "cycle $&cycle after recovery: $&count1 turn-ons of MN1, $&count2 of MN2"
+  if abs(count1 - 1) > abs(worst - 1)
+    let worst = count1
+  end
+  if abs(count2 - 1) > abs(worst - 1)
+    let worst = count2
+  end
+  let cycle = cycle + 1
+end
+let ons_after = worst
+
+* Read the recovered level
+let v_end = -1
+meas tran v_end find v(VSTORE) at=25m
+meas tran pgood_min min v(PGOOD) from=$&t_start to=$&t_end
+echo "brownout_dip: PGOOD at least $&pgood_min V during the dip, VSTORE ends at $&v_end V"
+
+* Print only what was measured
+if v_dip > 0
+  echo "vdip_v = $&v_dip"
+end
+if i_short > -1
+  echo "short_ma = $&short_ma"
+end
+if v_end > 0
+  echo "ons_after = $&ons_after"
+end
+.endc
+
+.end
