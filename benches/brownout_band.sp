@@ -42,7 +42,7 @@ let i_short = -1
 meas tran q_drawn integ drawn from=5m to=25m
 meas tran i_short max i(vpower) from=5m to=25m
 let reverse_nc = 1e9 * q_drawn / 4
-let short_ma = 1e3 * i_short
+let short_ua = 1e6 * i_short
 
 * Mark each gate high while its own drain is high
 let npoints = length(time)
@@ -72,7 +72,7 @@ if q_drawn > -1
   echo "reverse_nc = $&reverse_nc"
 end
 if i_short > -1
-  echo "short_ma = $&short_ma"
+  echo "short_ua = $&short_ua"
 end
 echo "stuck_count = $&stuck_count"
 .endc

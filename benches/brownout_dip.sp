@@ -69,7 +69,7 @@ echo "brownout_dip: 1 mA drawn for $&dip_us us"
 * Only reverse conduction through a switch and the PMOS pair draws from VSTORE, so its positive part is the short.
 let i_short = -1
 meas tran i_short max i(vpower) from=$&t_start to=25m
-let short_ma = 1e3 * i_short
+let short_ua = 1e6 * i_short
 
 * Mark the gate rising edges
 let npoints = length(time)
@@ -110,7 +110,7 @@ if v_dip > 0
   echo "vdip_v = $&v_dip"
 end
 if i_short > -1
-  echo "short_ma = $&short_ma"
+  echo "short_ua = $&short_ua"
 end
 if v_end > 0
   echo "ons_after = $&ons_after"
