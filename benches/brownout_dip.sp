@@ -4,7 +4,7 @@ BOUND brown-out dip inside a conduction
 
 .param vpk=1.8
 .param vstart=1.3
-.param rl=47k
+.param rl=100k
 
 * Harvester
 vharvest hsrc INN sin(0 {vpk} 200)
@@ -33,7 +33,7 @@ xtop INP INN VSTORE_PIN VDDC_PIN 0 EN TRIM1 TRIM0 PGOOD bound_top
 
 .control
 set num_threads=1
-echo "brownout_dip: VSTORE from 1.3 V into 47 kOhm, dipped inside the second conduction of MN2"
+echo "brownout_dip: VSTORE from 1.3 V into 100 kOhm, dipped inside the second conduction of MN2"
 
 * Stop at MN2's turn-on in the second cycle
 stop when time > 5m when v(xtop.xcore.GATE2) > 0.6
