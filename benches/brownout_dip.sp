@@ -42,7 +42,7 @@ let t_gate = time[length(time) - 1]
 echo "brownout_dip: GATE2 rose at $&t_gate s"
 delete all
 
-* Start the dip after the minimum on-time, so that only the comparator holds the switch on
+* Start the dip 300 us after the turn-on, near the conduction peak
 let t_start = t_gate + 300u
 stop when time > $&t_start
 resume
