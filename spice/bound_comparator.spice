@@ -119,6 +119,10 @@ XMNSH SHB SENSE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1
 XMNSHOFF SHB ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPSHINV SH SHB VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNSHINV SH SHB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* A conducting switch never sees its drain high, so a high drain breaks the on state and opens the gate's
+* pull-down past the starve device. Neither path needs bias, so a switch left on by a starved or collapsed
+* bias still opens once the other half pulls its drain up
+XMPSHBREAK QB SHB VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * One turn-on a half-cycle
 * FREE allows a turn-on. It is set while the drain is high (SH), which happens while the other half of
@@ -153,6 +157,7 @@ XMPDRIVE GATE QB DRIVE VDDC sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436
 * pull-down starved by two copies of the pair device (program), about 1 us gate fall
 XMNDRIVE GATE QB NSTARVE VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNSTARVE NSTARVE G VSS VSS sky130_fd_pr__nfet_01v8 W=3.42 L=1.1 nf=2 ad=0.9918 as=0.9918 pd=8 ps=8
+XMNSHPULL NSTARVE SH VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * holds GATE at VSS while EN is low and the bias is still settling
 XMNOFF GATE BIASLOW VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -172,5 +177,6 @@ cwire_shb SHB VSS 2f
 cwire_sh SH VSS 2f
 cwire_setb SETB VSS 2f
 cwire_freeok FREEOK VSS 2f
+cwire_nstarve NSTARVE VSS 1f
 
 .ends bound_comparator
