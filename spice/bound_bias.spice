@@ -64,7 +64,8 @@ XMR2 RD RD VDDC VDDC sky130_fd_pr__pfet_01v8 W=2 L=5.05 nf=2 ad=0.58 as=0.58 pd=
 
 * Compare half the replica with a third of a unit
 * BIAS_OK rises only once the replica carries about two thirds of a unit. A leakage floor (an lvt device
-* twice XMP3's size, mirrored) is added to the threshold, so the loop's own leakage state cannot raise it
+* twice XMP3's size, mirrored) is added to the threshold, so the loop's own leakage state cannot raise it.
+* The comparison never stops, so BIAS_OK also falls when a sagging supply starves the replica
 XMK1 OKS RD VDDC VDDC sky130_fd_pr__pfet_01v8 W=1 L=5.05 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMKT1 OKS VGN KT1 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=6 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMKT2 KT1 VGN KT2 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=6 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
