@@ -38,14 +38,27 @@ echo "efficiency: 4 input cycles, the last 2 measured"
 
 * Raise both sense devices' threshold on top of any mismatch draw
 * A stress run sets early to about 17.5 mV, which moves each turn-off some 14 mV earlier (three sigma of the offset budget).
+* An extraction renumbers the devices, so its sense devices are found by their nets (the comparator's D and G and the
+* switch drain). ngspice lowercases these lines and takes $ and & for its own, hence grep -i and the suffix added
+* through rev.
 op
 let early = v(early)
+set stressed = 0
+set shifted = 0
 if early ne 0
+  set stressed = 1
   echo "efficiency: both sense devices $&early V above their threshold"
-  let sense1 = @m.xtop.xcore.xcomp1.xmnsense.msky130_fd_pr__nfet_01v8[delvto]
-  let sense2 = @m.xtop.xcore.xcomp2.xmnsense.msky130_fd_pr__nfet_01v8[delvto]
-  alter @m.xtop.xcore.xcomp1.xmnsense.msky130_fd_pr__nfet_01v8[delvto] = sense1 + early
-  alter @m.xtop.xcore.xcomp2.xmnsense.msky130_fd_pr__nfet_01v8[delvto] = sense2 + early
+  set sense = ( @m.xtop.xcore.xcomp1.xmnsense.msky130_fd_pr__nfet_01v8[delvto] @m.xtop.xcore.xcomp2.xmnsense.msky130_fd_pr__nfet_01v8[delvto] )
+  set found = `grep -iw xcomp._g cells.spice | grep -iw xcomp._d | grep -iwc in[pn]`
+  if $found > 0
+    set sense = ( `grep -iw xcomp._g cells.spice | grep -iw xcomp._d | grep -iw in[pn] | grep -oi ^x[0-9]* | sed s/^/@m.xtop.xcore./ | rev | sed s/^/]otvled[8v10_tefn__rp_df_031yksm./ | rev` )
+  end
+  foreach parameter $sense
+    let threshold = $parameter
+    alter $parameter = threshold + early
+    echo "efficiency: shifted $parameter"
+    set shifted = 1
+  end
 end
 run
 
@@ -94,7 +107,12 @@ if pin_avg > 0
 else
   echo "no input power was measured"
 end
-echo "ons_per_cycle = $&ons_per_cycle"
+* A stress run that found no sense device gives no figure
+if $stressed > $shifted
+  echo "efficiency: no sense device was found to shift"
+else
+  echo "ons_per_cycle = $&ons_per_cycle"
+end
 .endc
 
 .end
