@@ -51,7 +51,7 @@ if early ne 0
   set sense = ( @m.xtop.xcore.xcomp1.xmnsense.msky130_fd_pr__nfet_01v8[delvto] @m.xtop.xcore.xcomp2.xmnsense.msky130_fd_pr__nfet_01v8[delvto] )
   set found = `grep -iw xcomp._g cells.spice | grep -iw xcomp._d | grep -iwc in[pn]`
   if $found > 0
-    set sense = ( `grep -iw xcomp._g cells.spice | grep -iw xcomp._d | grep -iw in[pn] | grep -oi ^x[0-9]* | sed s/^/@m.xtop.xcore./ | rev | sed s/^/]otvled[8v10_tefn__rp_df_031yksm./ | rev` )
+    set sense = ( `grep -iw xcomp._g cells.spice | grep -iw xcomp._d | grep -iw in[pn] | grep -oi ^x[0-9]* | tr [:upper:] [:lower:] | sed s/^/@m.xtop.xcore./ | rev | sed s/^/]otvled[8v10_tefn__rp_df_031yksm./ | rev` )
   end
   foreach parameter $sense
     let threshold = $parameter
