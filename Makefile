@@ -6,7 +6,7 @@ CORNER ?= tt
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all layout sim test pytest signoff sweeps sizing clean
+.PHONY: all layout sim crossings test pytest signoff sweeps sizing clean
 
 # Rebuild the comparator sizes for comparison with the committed ones, and draw the core
 all: build/sizing/comparator_sizes.json build/layout/bound_core.gds
@@ -26,6 +26,14 @@ build/layout/bound_core.gds: layout/core.py spice/bound_core.spice spice/bound_c
 sim:
 	$(SIGNOFF) sim $(CONFIG) efficiency --corner $(CORNER) --samples 0 --at vdd=1.1,1.5 --at vpk=1.8 --at trim=0 --at early=0
 	$(SIGNOFF) sim $(CONFIG) cold_start --corner $(CORNER) --samples 0
+
+# Block benches at the crossings of the specification's ranges, outside CI
+CROSSINGS = ss_hot_low,ff_cold_low,ss_cold_high,ff_hot_low,ss_cold_rclow,ff_hot_rchigh
+
+crossings: build/layout/bound_core.gds
+	$(SIGNOFF) sim benches/crossings.toml por reference holdoff offset --corner $(CROSSINGS) --samples 0
+	$(SIGNOFF) sim benches/crossings.toml efficiency --corner $(CROSSINGS) --samples 0 --at vdd=1.1,1.5 --at vpk=1.8 --at trim=0 --at early=0
+	$(SIGNOFF) sim signoff/bound.toml cold_start_weak --corner tt,ss_cold,ff_hot,sf_hot,fs_cold --samples 0 --at vpk=1.2,1.25,1.3,1.35,1.4
 
 # Unit tests, then the sign-off
 test: pytest signoff

@@ -13,6 +13,13 @@ The beta multiplier started without its start-up circuit.
    specification's settling time, and the planted fault that removes the start-up fails ``reference_startup`` at tt and
    ss_cold.
 
+BIAS_OK rose before the bias was usable.
+   A mirror copy charged a MIM capacitor, so BIAS_OK rose on any current. On a 5 ms supply ramp it rose at 0.68 V (tt)
+   with IB1 at 2.7 % of its final value. BIAS_OK now compares half of a replica output, read through a comparator-style
+   diode, against a third of a unit current plus an lvt leakage floor. In a copy of the reference bench it rose after
+   IB1 had reached half its final value at every corner, on the fast and the slow ramp. It also falls when a sagging
+   supply starves the replica, which turns the comparators off in a dip.
+
 Hold-off
 --------
 
@@ -169,6 +176,19 @@ The drain detector's NAND gate drew current while EN was low.
    current to pull VSTORE from 1.80 V to 1.29 V in the enable-step bench at ff, 70 C before EN rose. EN low now holds READY
    high.
 
+A comparator turned its switch on with the drain high in the starved band.
+   At ff_hot with VSTORE held at 0.85 V, comparator 1 went in one solver step to QB low, GATE1 high and ARM high while E
+   stayed low, at the end of MN2's conduction. The on state is a valid static solution while TB is high, so MN1 stayed
+   on for the minimum on-time beside MN2 and drew 78.5 uA from VSTORE, twice in four cycles. The drain-high detector now
+   breaks the on state (XMPSHBREAK) and bypasses the starve device of the gate's pull-down (XMNSHPULL). Neither needs
+   bias. With a drain forced high 40 us after turn-on, the gate now opens within the driver's 1 us edge, against 112 us
+   before.
+
+A spurious turn-on drained VSTORE in a weak cold start.
+   In a cold start from 1.4 V peak at tt, comparator 2 went to its on state in one step at the end of a hold-off, with
+   its drain at 1.24 V and E low, and MN2 with MP2 took VSTORE from 1.38 V to 0.93 V in about 110 us. That run used the
+   comparator before the drain-high break above, which now forces such a gate off.
+
 Power stage
 -----------
 
@@ -180,6 +200,30 @@ The enable-step bench counted one switch twice.
    Counting one input period from the EN edge caught two of MN2's conductions. The bench now counts per input cycle from
    the source's zero crossings, with the first cycle starting at the edge.
 
+Layout
+------
+
+Routing every trunk at the edge of the cell added 81 fF to the comparator's drain node.
+   The D and E trunks ran side by side, and their 20 fF of coupling acted as Miller capacitance around the gain stage,
+   which moved the turn-off threshold from 1.2 mV to 9.0 mV. Each trunk now sits near the middle of its own pins, and
+   the PMOS array is next to the input pair. D carries 29 fF, 1.4 fF of it to E, and the threshold reads 3.9 mV.
+
+A port with one pin lost its label.
+   The label lay beyond the end of a short met3 track, off the metal, and the IB ports came out open. Each port track
+   now runs 2.6 um past its first pin and carries the label there.
+
+Short tracks broke the met3 minimum area (m3.6).
+   A track whose pin sat at its trunk was only 0.68 um long. Tracks are now at least 1 um long.
+
+Wider spacing between tracks did not lower the coupling.
+   Going from 0.36 um to 0.66 um between tracks, and from 0.7 um to 1.4 um between trunks, left each node's wiring
+   about the same, because the taller channels lengthened the parallel met2 stubs. The change was not kept.
+
+The early stress could not reach the sense devices of an extracted core.
+   The efficiency bench shifted the sense devices by name, and the extraction renumbers them, so every stress run
+   stopped with "no such device". The bench now finds them in the extracted netlist by their nets (the comparator's D
+   and G and the switch drain) through a shell command, and keeps the names on the schematic.
+
 Benches
 -------
 
@@ -190,6 +234,14 @@ The offset bench stopped ngspice.
 Plain ngspice runs of the kit stopped with "Dsub negative".
    Without ``set ngbehavior=hsa`` an nfet of nf = 2 fails its parameter check. The sign-off sets it, and hand runs need it
    in their own start-up file.
+
+The dip bench did not recover at sf_hot with a 47 kOhm load.
+   PGOOD fell, and the passive path could not lift VSTORE past the rising threshold against that load, so VSTORE stayed
+   at 0.91 V. The bench load is now 100 kOhm.
+
+A vector named like a node hid that node in v().
+   ``let hf = ...`` made ``v(HF)`` read the scalar, so a crossing measure returned nonsense. Measure vectors now have
+   names that are no node's.
 
 Kit geometries
 --------------

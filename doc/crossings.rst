@@ -1,0 +1,208 @@
+Crossings
+=========
+
+The locked corners hold the process, supply and temperature together. The runs below cross them, each once and outside
+CI, so that you can see where a block would stop working inside the specification's ranges. Every figure is on the
+schematic of the control blocks, with the core on its layout's extraction where the bench uses the core. Each table
+names the command that made it, run from the project's root on 2026-12-25.
+
+The crossing corners are defined in ``benches/crossings.toml``, which includes ``signoff/bound.toml`` and adds these:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply (V)
+     - Temperature (C)
+     - Passives
+   * - ss_hot_low
+     - ss
+     - 1.1
+     - 70
+     - typical
+   * - ff_cold_low
+     - ff
+     - 1.1
+     - 0
+     - typical
+   * - ss_cold_high
+     - ss
+     - 1.8
+     - 0
+     - typical
+   * - ff_hot_low
+     - ff
+     - 1.1
+     - 70
+     - typical
+   * - ss_cold_rclow
+     - ss
+     - 1.1
+     - 0
+     - low
+   * - ff_hot_rchigh
+     - ff
+     - 1.8
+     - 70
+     - high
+
+``make crossings`` runs the block benches below at these corners.
+
+Power-on detector and reference
+-------------------------------
+
+Command: ``signoff sim benches/crossings.toml por reference --corner ss_hot_low,ff_cold_low,ss_cold_high,ff_hot_low,ss_cold_rclow,ff_hot_rchigh --samples 0``.
+The power-on figures give the 100 ms and the 5 ms rising ramp, and the 5 ms fall (0.36 V/ms).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rising threshold (V)
+     - Falling threshold (V)
+     - Hysteresis (mV)
+     - Glitch (V)
+     - Reference settling (ms)
+     - Reference current (nA)
+   * - ss_hot_low
+     - 0.892 to 0.918
+     - 0.786
+     - 106 to 132
+     - 0.005
+     - 0.027
+     - 10.37
+   * - ff_cold_low
+     - 0.862 to 0.890
+     - 0.769
+     - 94 to 122
+     - 0.010
+     - 0.032
+     - 8.03
+   * - ss_cold_high
+     - 0.882 to 0.898
+     - 0.776 to 0.804
+     - 94 to 105
+     - 0.019
+     - 0.025
+     - 10.27
+   * - ff_hot_low
+     - 0.894 to 0.897
+     - 0.824
+     - 70 to 73
+     - 0.003
+     - 0.026
+     - 10.25
+   * - ss_cold_rclow
+     - 0.885 to 0.902
+     - 0.773 to 0.806
+     - 95 to 112
+     - 0.020
+     - 0.029
+     - 9.56
+   * - ff_hot_rchigh
+     - 0.894 to 0.897
+     - 0.824 to 0.825
+     - 71 to 72
+     - 0.003
+     - 0.026
+     - 10.77
+
+Every figure meets its row. The detector switches exactly once each way at every crossing, and its current held at
+1.5 V stays at or below 15.5 nA.
+
+The reference was also run at 1.05 V of supply at ss, 0 C, below the specification's range, as a margin on its
+headroom (``signoff sim signoff/bound.toml reference --corner ss_cold --at vdd=1.05 --samples 0``). It settles in
+0.035 ms to 7.00 nA, against 7.16 nA at 1.1 V.
+
+Cold start from a weak source
+-----------------------------
+
+Command: ``signoff sim signoff/bound.toml cold_start_weak --corner tt,ss_cold,ff_hot,sf_hot,fs_cold --at vpk=1.2,1.25,1.3,1.35,1.4 --samples 0``.
+VSTORE starts at 0 V on 100 nF with no load, and the run lasts 45 ms. A start means that PGOOD rises. The table gives the
+time to PGOOD and, in parentheses, the time to 1.2 V. Where the part does not start, it gives VSTORE at 45 ms, which is
+the passive path's ceiling.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Peak (V)
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_hot
+     - fs_cold
+   * - 1.20
+     - 0.745 V
+     - 0.712 V
+     - 0.789 V
+     - 0.807 V
+     - 0.695 V
+   * - 1.25
+     - 0.794 V
+     - 0.761 V
+     - 0.838 V
+     - 0.855 V
+     - 0.744 V
+   * - 1.30
+     - 0.843 V
+     - 0.811 V
+     - 0.886 V
+     - 0.903 V
+     - 0.793 V
+   * - 1.35
+     - 26.6 ms (28.7 ms)
+     - 0.860 V
+     - 19.1 ms (21.1 ms)
+     - 21.4 ms (23.6 ms)
+     - 0.842 V
+   * - 1.40
+     - 12.8 ms (13.6 ms)
+     - 21.3 ms (38.5 ms)
+     - 8.9 ms (11.0 ms)
+     - 11.2 ms (13.4 ms)
+     - 18.9 ms (21.1 ms)
+
+The lowest amplitude that starts is 1.35 V peak at tt, ff_hot and sf_hot, and 1.4 V peak at ss_cold and fs_cold, where
+the passive ceiling at 1.35 V sits just under the rising threshold. Every corner starts from 1.4 V peak, so the start
+from 1.4 V peak is kept as the row ``cold_start_weak`` (PGOOD within 40 ms) at every corner. At ss_cold, VSTORE reaches
+1.2 V only after 38.5 ms, close to the cold-start row's 40 ms, which that row holds at 1.8 V peak alone.
+
+Offset over 300 samples
+-----------------------
+
+Command: ``signoff sim signoff/bound.toml offset --corner tt --samples 300``, on the schematic of the core before it
+was drawn. The 300 samples spread from -8.23 mV to 9.90 mV with a sigma of 3.51 mV, so the mean plus and minus three
+sigma reads -9.39 mV and 11.68 mV, against the row's 20 mV. The sigma matches the geometric program's 3.47 mV.
+
+Peak device voltages
+--------------------
+
+The switches and the PMOS pair are 1.8 V devices. SkyWater's documentation of the kit (Device Details, sections 1.8V
+NMOS FET and 1.8V PMOS FET) states that their models are valid for a drain-source voltage from 0 V to 1.95 V. The peaks
+were read over the last two cycles of a copy of the efficiency bench at ff_hot with 1.8 V peak, on the schematic of the
+core before it was drawn, with the time step held to 20 ns so that any ring after a turn-off is resolved. The copy adds
+only maximum measures of the drain voltages, and is not kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - VSTORE held at (V)
+     - MN drain (V)
+     - MP source-drain (V)
+     - MN drain-gate (V)
+     - Lowest drain (V)
+   * - 1.5
+     - 1.511
+     - 1.596
+     - 1.561
+     - -0.096
+   * - 1.7
+     - 1.706
+     - 1.831
+     - 1.768
+     - -0.131
+
+With VSTORE held at 1.8 V the source never exceeds VSTORE, no switch turns on, and every peak equals VSTORE. The
+largest stress is 1.83 V across MP at VSTORE 1.7 V, inside the 1.95 V of the kit's statement. The 4 MHz ring of about
+2 V that the plan expected after a turn-off does not appear, because a switch now opens close to zero current.
