@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any design work by reading and hand calculation against the specification and its locked
-limits. A second reading of the plan added one case (R12). Each row gives the failing case, its severity, the fix that
+limits. A second reading of the plan added one case (R12), and a review of the first circuit, with runs at the skewed
+corners, added five more (R13 to R17). Each row gives the failing case, its severity, the fix that
 the design carries and the run that covers it. Where that run does not exist yet, the row says so, and the item stands in
 ``signoff/pending``.
 
@@ -40,13 +41,14 @@ the design carries and the run that covers it. Where that run does not exist yet
      - Blocks the source range
      - Switch gates held at VSS while unpowered, so that the channels conduct at about Vth. Rising threshold near
        0.85 V, reference that starts from 0.8 V, comparators allowed to run starved below 1.1 V.
-     - A cold start from 1.4 V peak at every corner, outside CI. Not run yet.
+     - Row ``cold_start_weak`` (PGOOD within 40 ms from 1.4 V peak) at every corner, and the lowest starting amplitude
+       at each corner in ``doc/crossings.rst`` (1.35 V peak at tt, ff_hot and sf_hot, 1.4 V at ss_cold and fs_cold).
    * - R4
      - A 5 mV systematic offset plus three sigma of 5 mV sits exactly on the 20 mV limit, and a sigma from 30 samples
        scatters by about 13 %.
      - Blocks the offset row
      - Sigma of at most 3.5 mV and a systematic offset of at most 3 mV, as constraints of the geometric program.
-     - Row ``offset``. The 300-sample run outside CI is not made yet.
+     - Row ``offset``, and 300 samples outside CI in ``doc/crossings.rst`` (sigma 3.51 mV, -9.39 mV to 11.68 mV).
    * - R5
      - An offset bench that feeds the drain through 2 kOhm reads the switch's rising Ron as offset, 2.6 times the
        true threshold.
@@ -77,12 +79,13 @@ the design carries and the run that covers it. Where that run does not exist yet
      - At ss, 0 C and 1.1 V the reference's PMOS diode, NMOS and resistor drop leave 20 mV of headroom.
      - Costs margin
      - pfet_01v8_lvt mirrors or a wide PMOS diode, K = 4, the stack within 0.95 V at ss, 0 C.
-     - Rows ``reference_settling`` and ``reference_startup`` at ss_cold. The run at 1.05 V outside CI is not made yet.
+     - Rows ``reference_settling`` and ``reference_startup`` at ss_cold, and a run at 1.05 V in ``doc/crossings.rst``
+       (7.00 nA, settled in 0.035 ms).
    * - R10
      - A configuration of kind analog cannot include the locked limits of kind models.
      - Blocks CI
      - A second locked limits file of kind analog for the drawn core.
-     - ``signoff validate`` on every configuration. The core is not drawn yet.
+     - ``signoff/bound_core.toml`` includes the locked ``bound_core.limits.toml``, and ``signoff run`` validates it.
    * - R11
      - Into 1.5 V, amplitudes under about 1.55 V peak never conduct, so the model's efficiency at 1.4 V is 0/0.
      - Cosmetic
@@ -96,3 +99,42 @@ the design carries and the run that covers it. Where that run does not exist yet
      - Minimum on-time of about 150 us and hold-off of about 300 us, and one turn-on a half-cycle as for R2.
      - Row ``stability_early``: the efficiency bench with both sense devices 17.5 mV early, at every trim code, at tt;
        and row ``stability_mismatch`` (seeds at trim 00 and 11).
+   * - R13
+     - At sf, 70 C the power-on detector's rising threshold read 1.12 V on a 100 ms ramp and 1.11 V on a 5 ms ramp,
+       against 0.8 V to 1.05 V, and a start from 1.4 V peak never raised PGOOD there. The trip compared an NMOS VGS
+       with a PMOS VSG, which the skewed corners move apart.
+     - Blocks the specification
+     - The trip is now 9/4 of an NMOS VGS at the current of a native NMOS, so both sides move together at a skewed
+       corner, and the native's temperature slope offsets the VGS's.
+     - Rows ``por_rise`` and ``por_hysteresis`` at all five corners on a 100 ms and a 5 ms ramp (0.857 V to 0.940 V).
+   * - R14
+     - At ss, 0 C the detector's decision node carried about 1 pA, so POR_OK lagged any fall faster than about
+       0.05 V/ms. With 1 mA drawn for 170 us VSTORE fell to 0.26 V and PGOOD stayed high.
+     - Blocks the specification in use
+     - Three mirrored copies of the native current drive the decision node (0.11 nA at fs, 0 C), within 30 nA at tt.
+     - The por bench falls from 1.8 V in 5 ms (0.36 V/ms), and rows ``por_fall`` (at least 0.7 V) and
+       ``por_current`` (at most 30 nA at tt) hold the falling threshold and the current.
+   * - R15
+     - A switch that is on when its bias collapses had no way off that needs no bias, and the bias flags reset only
+       when EN fell.
+     - Costs margin
+     - BIAS_EN = EN and POR_OK, so that a power-on cycle re-arms the reference. BIAS_OK is a current comparison that
+       also falls when the replica starves. The drain-high detector breaks the on state and bypasses the gate's
+       starved pull-down, with no bias. A run in the starved band at ff_hot showed the failure before this fix (78.5 uA
+       drawn from VSTORE through both halves).
+     - Rows ``brownout_dip_depth``, ``brownout_dip_short`` and ``brownout_dip_ons`` (VSTORE pulled to 0.5 V inside a
+       conduction, timed from the gate's rise) and ``brownout_band_stuck`` and ``brownout_band_reverse`` (VSTORE held
+       at 0.85 V, 0.95 V and 1.05 V with the source running), all at every corner.
+   * - R16
+     - The enable-step bench started VSTORE at the corner's supply, so at ff_hot no diode conducted when EN rose and
+       the droop was the control's own current.
+     - Costs margin
+     - The bench starts from VSTORE 1.1 V at every corner and reads the droop against a copy held with EN low.
+     - Rows ``en_step_ons`` and ``en_step_droop`` at every corner.
+   * - R17
+     - After a turn-off at 1.8 V the drain was expected to ring to VSTORE plus a diode drop, about 2.3 V across MN and
+       the PMOS pair.
+     - Costs margin
+     - None needed. The peak at ff_hot is 1.83 V across MP at VSTORE 1.7 V, and at VSTORE 1.8 V no switch conducts,
+       within the 1.95 V for which the kit's models are valid.
+     - The peak table in ``doc/crossings.rst``.
