@@ -9,8 +9,10 @@ From 0 V the control is unpowered, and the PMOS pair with the switches' body dio
 passively. A MOS-only power-on detector then raises PGOOD and, with the beta-multiplier reference's BIAS_OK, enables the
 comparators.
 
-Every block is a hand-written SPICE subcircuit on the kit's devices. No block is drawn yet, so every figure below is from
-the schematic, with junction areas and estimated wire loads.
+Every block is a hand-written SPICE subcircuit on the kit's devices. The core (bound_core: the PMOS pair, both switches,
+both comparators and the hold-off) is drawn by `layout/core.py` with klayout.db, and every bench that uses the core runs
+on its layout's extraction. The reference, the power-on detector and the control logic are not drawn, and run as
+schematics with junction areas and estimated wire loads.
 
 ## Block diagram
 
@@ -46,9 +48,21 @@ the schematic, with junction areas and estimated wire loads.
 | VSTORE | power | Rectified output, supply of the PMOS pair and its n-well, 1.1 V to 1.8 V in operation |
 | VDDC | power | Control supply, tied to VSTORE on the patch |
 | VSS | ground | Substrate, switches and control |
-| EN | input | Static enable. Low keeps the rectifier passive and the control at zero current |
+| EN | input | Static enable. Low keeps the rectifier passive and cuts the comparators and the reference. The power-on detector still runs, so the control then draws 2.2 nA at tt and 1.5 V and 33.7 nA at ff_hot and 1.8 V (the quiescent bench with EN tied low, on commit 6b373b0) |
 | TRIM1, TRIM0 | input | Static trim of both comparators' turn-off threshold: 00 untrimmed, 01 one step (about 4 mV) earlier, 10 one step later, 11 two steps earlier |
 | PGOOD | output | High while VDDC is above the power-on threshold |
+
+## Layout of the core
+
+![Layout of bound_core](doc/bound_core_layout.png)
+
+The core measures 173.3 um by 191.3 um. Devices sit in rows inside their own tap rings, every terminal rises on a met2
+stub to a met3 channel above its row with one track for each net, and nets that leave a row ride on met4 trunks. Each
+comparator's input pair is drawn as dummy, REF, SENSE, SENSE, REF, dummy, and its 25 PMOS unit fingers sit in one array
+whose middle three columns are a Latin square of REF, SENSE and the bias diode. The comparator is drawn once and placed
+twice, mirrored, with the hold-off between the copies. The power stage sits below in its own ring, with the PMOS pair in
+an n-well on VSTORE. `signoff/bound_core.toml` checks the drawn core alone: both DRC decks, LVS, and the turn-off
+threshold of comparator 2 (row core_offset).
 
 ## Results
 
@@ -106,7 +120,9 @@ everything that failed is listed in `signoff/pending`.
 |---|---|
 | `make test` | The project's test command: pytest, then `signoff run` on every configuration in signoff/ |
 | `make sim` | The whole circuit at tt in about two minutes: the nominal efficiency runs (1.8 V peak into 1.1 V and 1.5 V, with delivered power and turn-ons per cycle) and the cold start. `CORNER=ss_cold` picks another corner |
-| `make all` | Rebuilds the comparator sizes from the committed sweep, which the sign-off compares with the committed file |
+| `make all` | Rebuilds the comparator sizes from the committed sweep, which the sign-off compares with the committed file, and draws the core into build/layout/bound_core.gds |
+| `make layout` | Draws the core alone, with $PYTHON_EXE (a Python with the klayout module) |
+| `make crossings` | Runs the block benches at the crossings of the specification's ranges, outside CI (doc/crossings.rst) |
 | `make sweeps` | Re-runs the device sweeps behind the geometric program |
 | `make sizing` | Re-runs the geometric program into sizing/comparator_sizes.json |
 | `signoff sim signoff/bound.toml BENCH --corner tt --samples 0` | One bench at one corner while you design |
@@ -117,6 +133,7 @@ CI runs `.ci/run`, which installs the Python packages, runs `make all` and `make
 
 The comparator's sizing is described in sizing/README.md. The design review of the plan, with the run that covers each
 finding, is in doc/design_review.rst, and the failures met in simulation, with their causes and fixes, are in
-doc/notes.rst. The method follows M. Hershenson, "CMOS analog circuit design via geometric programming" (sections III-A
+doc/notes.rst. The runs at the crossings of the specification's ranges, the cold starts from weak sources and the peak
+device voltages are in doc/crossings.rst. The method follows M. Hershenson, "CMOS analog circuit design via geometric programming" (sections III-A
 and III-B), and T. Mukherjee, L. R. Carley and R. A. Rutenbar, "Efficient handling of operating range and manufacturing
 line variations in analog cell synthesis" (section VI, offset under intrachip variation).
