@@ -34,11 +34,11 @@ schematics with junction areas and estimated wire loads.
 |---|---|---|
 | bound_top | spice/bound_top.spice | Wires the blocks below |
 | bound_core | spice/bound_core.spice | MP1, MP2, MN1, MN2, two comparators, the hold-off |
-| bound_comparator | spice/bound_comparator.spice | Common-gate pair, gain stage, minimum on-time, hold input, one turn-on a half-cycle, trim legs, bias detector, starved gate driver |
+| bound_comparator | spice/bound_comparator.spice | Common-gate pair, gain stage, minimum on-time, hold input, one turn-on a half-cycle, trim legs, bias detector, starved gate driver, and a drain-high break that opens the switch without bias |
 | bound_holdoff | spice/bound_holdoff.spice | Blocks both comparators' turn-on for about 300 us after either gate falls |
-| bound_bias | spice/bound_bias.spice | Weak-inversion beta multiplier (K = 4), start-up, three 10 nA outputs, BIAS_OK |
+| bound_bias | spice/bound_bias.spice | Weak-inversion beta multiplier (K = 4), start-up, three 10 nA outputs, and BIAS_OK from a replica output compared with a threshold current |
 | bound_por | spice/bound_por.spice | Power-on detector: an NMOS on a PMOS diode ladder against a native NMOS current, with hysteresis |
-| bound_ctrl | spice/bound_ctrl.spice | sky130_fd_sc_hd cells at VDDC: COMP_EN = EN and POR_OK and BIAS_OK, trim decode |
+| bound_ctrl | spice/bound_ctrl.spice | sky130_fd_sc_hd cells at VDDC: COMP_EN = EN and POR_OK and BIAS_OK, BIAS_EN = EN and POR_OK, trim decode |
 
 ## Ports of bound_top
 
