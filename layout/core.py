@@ -310,7 +310,7 @@ COMPARATOR = [
     ("n", "VDDC", ["XMPDRIVEEN", "XMPDRIVE", "XMPGATELOW", "XMPSHEN", "XMPSH", "XMPSHINV", "XMPSHBREAK", "XMPENB", "XMPBIASOFF",
                    "XMPARMINV", "XMPREADY", "XMPREADYOFF", "XMPQ", "XMPHOLD", "XMPPUSHQ", "XMPPUSHREADY"], 0),
     ("p", "VSS", ["dummy", "XMNREF", "XMNSENSE", "XMNSENSE", "XMNREF", "dummy", "XMNGAIN", "XMNCLAMP", "XMNTRIM0",
-                  "XMNTRIM1", "XMNTRIM2", "XMNARMINV", "XMNREADY", "XMNQ", "XMNHOLD"], 0),
+                  "XMNTRIM1", "XMNTRIM2", "XMNARMINV", "XMNREADY", "XMNREADYSTARVE", "XMNQ", "XMNHOLD"], 0),
     # Unit fingers of PB in one array. The middle three columns are a Latin square of REF, SENSE and BIAS, and the
     # rows get equal channels so that the square keeps its centroid
     ("n", "VDDC", ["dummy", "XMPTRIM0A", "XMPTRIM0B", "XMPGAIN", "XMPREF", "XMPSENSE", "XMPBIAS", "XMPGAIN", "XMPTRIM1A",
@@ -324,7 +324,8 @@ COMPARATOR = [
                    "XMPFREEOK", "XMPTIMERON", "XMPTIMEOUT"], 0),
     ("p", "VSS", ["XMNSETFREE", "XMNSET", "XMNSETHOLD", "XMNSETREADY", "XMNKEEP", "XMNKEEPARM", "XMNKEEPE", "XMNKEEPT",
                   "XMNENABLE", "XMNSETB1", "XMNSETB2", "XMNSETB3"], 0),
-    ("p", "VSS", ["XMNUP", "XMNBIASLOW", "XMNFREECLEAR", "XMNFREEB", "XMNFREEOK", "XMNTIMERRESET", "XMNTIMEOUT"], 0),
+    ("p", "VSS", ["XMNUP", "XMNBIASLOW", "XMNFREECLEAR", "XMNFREESTARVE", "XMNFREEB", "XMNFREEOK", "XMNTIMERRESET",
+                  "XMNTIMEOUT"], 0),
     ("cap", None, ["XCTIMER", "XCFREE"], 0),
 ]
 COMPARATOR_PORTS = ["VSS", "VDDC", "REF", "EN", "IB", "T0", "T1", "T2", "HOLD", "GATE", "SENSE"]
