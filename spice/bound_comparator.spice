@@ -96,8 +96,9 @@ XMNARMINV ARM GLOW VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 
 * comparator again before the hold-off has seen the gate fall
 XMPREADYSRC RS PB VDDC VDDC sky130_fd_pr__pfet_01v8 W=1 L=5.05 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPREADY READY ARM RS VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* READY falls through a copy of the pair current, a few fF at nanoamps, so that ARM is at the rail and the keep
-* stack holds QB before the set stack lets go; a plain pull-down won at ARM of 0.55 V at ff, 70 C
+* READY falls only through a starve device on G, reaching half supply about 1 us after ARM at tt, so that ARM is
+* at the rail and the keep stack holds QB before the set stack lets go. A plain pull-down beat the half-finger
+* pull-up at ARM of 0.55 V at ff, 70 C, and QB went back high.
 XMNREADY READY ARM NREADYFALL VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNREADYSTARVE NREADYFALL G VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * EN low holds READY high, where its source has no current, so the gate that it drives draws none
@@ -143,9 +144,9 @@ XMNSETB3 NSB2 READY VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218
 * set, enable-set and clear devices 1 um long, for low leakage off the capacitor
 XMPFREESET FREE SETB VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPFREEEN FREE EN VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNFREECLEAR FREE ARM NFREECLEAR VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* clear through a copy of the pair current, some 20 us onto XCFREE, so that FREEOK falls only long after the keep
+* clear through a copy of the pair device on G, some 25 us onto XCFREE, so that FREEOK falls long after the keep
 * stack holds QB and well inside the minimum on-time
+XMNFREECLEAR FREE ARM NFREECLEAR VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNFREESTARVE NFREECLEAR G VSS VSS sky130_fd_pr__nfet_01v8 W=1.71 L=1.1 nf=1 ad=0.4959 as=0.4959 pd=4 ps=4
 * about 200 fF, so that 20 pA of leakage moves it by only 0.25 V in a 2.5 ms half-cycle
 XCFREE FREE VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
