@@ -13,9 +13,9 @@ from measure import MeasureError, delays, parse_measures, worst_error  # noqa: E
 ROOT = Path(__file__).resolve().parent.parent
 SIZES = ROOT / "sizing" / "comparator_sizes.json"
 
-IDLE_END = 100e-6
-STEP_TIME = 150e-6
-RAMP_START = 400e-6
+IDLE_END = 500e-6
+STEP_TIME = 550e-6
+RAMP_START = 800e-6
 STEP = 0.020
 RAMP = 200.0
 ZERO_TIME = RAMP_START + STEP / RAMP
@@ -29,28 +29,34 @@ def deck(header, netlist, supply):
     return f"""* Sized comparator against the program
 .include {header}
 .include {netlist}
+vstore VSTORE 0 {supply}
 vdd VDDC 0 {supply}
-ven EN 0 {supply}
-vhold HOLD 0 0
-vt0 T0 0 0
-vt1 T1 0 0
-vt2 T2 0 0
-iib IB 0 10n
-vsense SENSE 0 {source}
-xcomp SENSE 0 GATE HOLD VDDC 0 EN IB T0 T1 T2 bound_comparator
-* load of GATE in bound_core: switch, hold-off input and wire
-XMSW SENSE GATE 0 0 sky130_fd_pr__nfet_01v8 W=3.5 L=0.15 nf=2 ad=0.51 as=1.02 pd=4.08 ps=8.16
-XMHP hold_p GATE VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMHN hold_n GATE 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-cwire GATE 0 5f
+ven COMP_EN 0 {supply}
+vt0 TRIM_T0 0 0
+vt1 TRIM_T1 0 0
+vt2 TRIM_T2 0 0
+* 10 nA into each bias input through an NMOS mirror, as the reference sinks it
+* An ideal sink would pull an idle input below VSS and open the hold-off's pass device.
+iref VSTORE NREF 10n
+xmref NREF NREF 0 0 sky130_fd_pr__nfet_01v8 W=1.5 L=6 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmsink1 IB1 NREF 0 0 sky130_fd_pr__nfet_01v8 W=1.5 L=6 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmsink2 IB2 NREF 0 0 sky130_fd_pr__nfet_01v8 W=1.5 L=6 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmsink3 IB3 NREF 0 0 sky130_fd_pr__nfet_01v8 W=1.5 L=6 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+vinp INP 0 {supply}
+vsense INN 0 {source}
+* Comparator 2 drives its own switch, the hold-off input and the wiring inside the core, drawn or not.
+* Comparator 1 idles with its drain held high, so half of the control current is one comparator's. The idle current is
+* read after the hold-off that follows power-up, which draws IB3 from VDDC while it times.
+xcore INP INN VSTORE VDDC 0 COMP_EN IB1 IB2 IB3 TRIM_T2 TRIM_T1 TRIM_T0 bound_core
 .control
 set num_threads=1
-save v(GATE) i(vdd)
+save v(xcore.GATE2) i(vdd)
 tran 0.1u {STOP:g}
-meas tran iq avg i(vdd) from={IDLE_END / 2:g} to={IDLE_END:g}
-meas tran rise when v(GATE)={supply / 2} rise=1
-meas tran fall when v(GATE)={supply / 2} fall=1
-echo "iq_a = $&iq"
+meas tran iq avg i(vdd) from={IDLE_END - 100e-6:g} to={IDLE_END:g}
+meas tran rise when v(xcore.GATE2)={supply / 2} rise=1
+meas tran fall when v(xcore.GATE2)={supply / 2} fall=1
+let iq_one = iq / 2
+echo "iq_a = $&iq_one"
 echo "gate_rise_s = $&rise"
 echo "gate_fall_s = $&fall"
 .endc
