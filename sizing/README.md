@@ -12,7 +12,7 @@ Run these from the project's root. Each command prints its progress.
 | `python3 sizing/program.py` | sizing/comparator_sizes.json | Exits with 1 when the specification is infeasible and 2 when the sweep file is bad |
 | `python3 -m pytest tests/test_sizing.py` | nothing | Fails if spice/bound_comparator.spice does not carry the sizes in the JSON file |
 
-After the program has run, you must copy the sizes of its `devices` table into spice/bound_comparator.spice by hand. The sign-off bench `sizing` (sizing/check.py) then simulates the comparator and compares it with the program's `prediction`.
+After the program has run, you must copy the sizes of its `devices` table into spice/bound_comparator.spice by hand. The sign-off bench `sizing` (sizing/check.py) then simulates comparator 2 inside bound_core, on the layout's extraction where the core is drawn, and compares it with the program's `prediction`.
 
 ## Models
 
@@ -32,15 +32,23 @@ The delay of each edge is held to 8 us so that the model's error stays inside th
 
 ## Results at tt, 1.5 V, 25 C
 
-| Figure | Program | Simulated |
-|---|---|---|
-| Idle current, IB included | 22.6 nA | 22.8 nA |
-| Turn-on delay | 3.10 us | 3.01 us |
-| Turn-off delay | 7.93 us | 7.03 us |
-| Offset sigma | 3.47 mV | 4.02 mV (30 samples of the offset bench, whose sigma estimate scatters by about 13 %) |
+| Figure | Program | Schematic | Extracted core |
+|---|---|---|---|
+| Idle current, IB included | 22.6 nA | 23.3 nA | 23.3 nA |
+| Turn-on delay | 3.10 us | 2.48 us | 12.1 us |
+| Turn-off delay | 7.93 us | 5.75 us | 20.6 us |
+| Offset sigma | 3.47 mV | 3.51 mV (300 samples of the offset bench) | |
 
-The simulated figures come from `signoff sim signoff/bound.toml sizing --corner tt` and `signoff sim signoff/bound.toml offset --corner tt`.
+The simulated delays and currents come from `signoff sim signoff/bound.toml sizing --corner tt --samples 0`, with
+`--schematic` for the schematic column, on commit 59c7fa4. The schematic carries no estimated wire
+loads since the core was drawn.
 
 ## Limits
 
-The fits hold at tt alone. At ss_cold and ff_hot the bench still runs, and its errors then only show how far the corners move the comparator. The logic threshold of the on-state gate is taken as VDDC/2 on both edges. The predicted turn-off delay is about 12 % longer than the simulated one, and the gate's real thresholds are the first term to check when the error has to shrink.
+The fits hold at tt alone. At the other corners the bench still runs, and its errors then only show how far the corners
+move the comparator. The logic threshold of the on-state gate is taken as VDDC/2 on both edges.
+
+The drawn core misses the delay row. Its wiring puts 33 fF on D, 37 fF on E and 29 fF on the switch gate, against the
+program's estimates of 2 fF, 2 fF and 5 fF, so both edges take three to four times the predicted delay. With the
+extracted capacitances in place of the estimates the program finds no sizing that meets its 8 us delay limits, so the
+comparator's layout has to shorten those three nets before the sizes can be renewed.
