@@ -189,6 +189,19 @@ A spurious turn-on drained VSTORE in a weak cold start.
    its drain at 1.24 V and E low, and MN2 with MP2 took VSTORE from 1.38 V to 0.93 V in about 110 us. That run used the
    comparator before the drain-high break above, which now forces such a gate off.
 
+READY released the set path before the keep path held QB.
+   READY's pull-down was a short NMOS on ARM against a half-finger pull-up, so it fell at an ARM of about 0.55 V at ff,
+   70 C. READY low pulled PSET to VDDC while XMPKEEPARM was still on, QB went back high, the gate fell and the hold-off
+   started, so core_offset and offset found no turn-off edge at ff, 70 C. On the extraction READY fell at tt too, before
+   ARM had reached 10 %. READY now falls through a starve device on G (XMNREADYSTARVE), and reaches 80 % of its swing
+   only after ARM is at 99 %, at every corner with 7 nA to 14 nA of bias.
+
+Clearing FREE opened the same race.
+   At ff, 70 C, FREE fell to 80 % of its swing before ARM reached 90 %, so FREEOK could open the set path early too.
+   XMNFREECLEAR now clears through a copy of the pair device on G (XMNFREESTARVE), and FREEOK falls about 24 us after
+   the gate rises, inside the 150 us minimum on-time. A first version cleared FREE from an inverter on READY, which
+   loaded READY and slowed its return at tt from 0.96 us to 1.34 us, so it was dropped.
+
 Power stage
 -----------
 
@@ -242,6 +255,10 @@ The dip bench did not recover at sf_hot with a 47 kOhm load.
 A vector named like a node hid that node in v().
    ``let hf = ...`` made ``v(HF)`` read the scalar, so a crossing measure returned nonsense. Measure vectors now have
    names that are no node's.
+
+The sizing bench read 23 % too much idle current through the core.
+   Its ideal 10 nA sinks pulled the idle hold-off's bias input below VSS, which opened the hold-off's pass device and
+   drew 10 nA from VDDC. The bench now sinks the bias through an NMOS mirror, as the reference does, and reads 3.2 %.
 
 Kit geometries
 --------------
