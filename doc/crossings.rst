@@ -115,6 +115,63 @@ The reference was also run at 1.05 V of supply at ss, 0 C, below the specificati
 headroom (``signoff sim signoff/bound.toml reference --corner ss_cold --at vdd=1.05 --samples 0``). It settles in
 0.035 ms to 7.00 nA, against 7.16 nA at 1.1 V.
 
+Core
+----
+
+Commands: ``signoff sim benches/crossings.toml holdoff offset --corner ss_hot_low,ff_cold_low,ss_cold_high,ff_hot_low,ss_cold_rclow,ff_hot_rchigh --samples 0``
+and ``signoff sim benches/crossings.toml efficiency --corner`` (the same corners) ``--samples 0 --at vdd=1.1,1.5 --at
+vpk=1.8 --at trim=0 --at early=0``, on commit 78dd73a with the core on its layout's extraction. The efficiency columns
+are at 1.8 V peak with VSTORE held at 1.1 V and at 1.5 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Offset (mV)
+     - Hold-off (us)
+     - Efficiency (%)
+     - Delivered power (uW)
+     - Turn-ons per cycle
+   * - ss_hot_low
+     - 4.27
+     - 475 to 476
+     - 87.9 and 96.9
+     - 107.1 and 45.2
+     - 1
+   * - ff_cold_low
+     - 4.70
+     - 454 to 455
+     - 89.8 and 97.7
+     - 113.6 and 47.8
+     - 1
+   * - ss_cold_high
+     - 3.87
+     - 189 to 191
+     - 88.1 and 97.3
+     - 107.3 and 46.4
+     - 1
+   * - ff_hot_low
+     - 1.69
+     - 388 to 389
+     - 89.6 and 97.2
+     - 113.4 and 46.8
+     - 1
+   * - ss_cold_rclow
+     - 4.28
+     - 193 to 194
+     - 88.1 and 97.2
+     - 107.3 and 46.4
+     - 1
+   * - ff_hot_rchigh
+     - -0.19
+     - 396 to 399
+     - 89.6 and 97.2
+     - 113.4 and 46.8
+     - 1
+
+Every figure meets its row. The hold-off runs from 189 us to 476 us over the crossings, inside the rows' 150 us to
+600 us. It is shortest at 1.8 V in the cold, where the reference's output mirrors run with the most headroom.
+
 Cold start from a weak source
 -----------------------------
 
