@@ -170,7 +170,7 @@ are at 1.8 V peak with VSTORE held at 1.1 V and at 1.5 V.
      - 1
 
 Every figure meets its row. The hold-off runs from 189 us to 476 us over the crossings, inside the rows' 150 us to
-600 us. It is shortest at 1.8 V in the cold, where the reference's output mirrors run with the most headroom.
+600 us. It is shortest at ss, 0 C with the supply at 1.8 V.
 
 Cold start from a weak source
 -----------------------------
