@@ -118,8 +118,8 @@ DRC errors in both decks and an LVS match.
 | PGOOD after a cold start from 0 V at the source's lowest amplitude, 1.4 V peak, no load | at most 40 | 21.278 | ms | ss_cold vpk=1.4 | 8.8814 | 21.278 | met on the schematic |
 | Turn-off threshold of a comparator of the drawn core, drain ramped through 1 Ohm, bias and enable from the bench | at least -20, at most 20 | 4.2721 | mV | ss_cold | -0.30008 | 4.2721 | met |
 
-The first configuration ended SIGNOFF OPEN. Two rows are missed on the drawn core and listed in `signoff/pending` with
-their figures: the comparator's delay against the geometric program (its wiring is ten times the program's estimate),
+The first configuration ended SIGNOFF FAIL, because one of its misses was found by that run and listed only after it.
+Two rows are missed on the drawn core and are now listed in `signoff/pending` with their figures: the comparator's delay against the geometric program (its wiring is ten times the program's estimate),
 and three of the 60 mismatch samples, which count a second turn-on of one switch in a cycle without loss of efficiency.
 The rows of the model and the control logic are not measured because those parts are not built yet.
 
