@@ -53,7 +53,8 @@ Power-on detector and reference
 -------------------------------
 
 Command: ``signoff sim benches/crossings.toml por reference --corner ss_hot_low,ff_cold_low,ss_cold_high,ff_hot_low,ss_cold_rclow,ff_hot_rchigh --samples 0``.
-The power-on figures give the 100 ms and the 5 ms rising ramp, and the 5 ms fall (0.36 V/ms).
+The runs were made on commit 06b58c3. The power-on figures give the 100 ms and the 5 ms rising ramp, and the 5 ms fall
+(0.36 V/ms).
 
 .. list-table::
    :header-rows: 1
@@ -112,7 +113,7 @@ Every figure meets its row. The detector switches exactly once each way at every
 1.5 V stays at or below 15.5 nA.
 
 The reference was also run at 1.05 V of supply at ss, 0 C, below the specification's range, as a margin on its
-headroom (``signoff sim signoff/bound.toml reference --corner ss_cold --at vdd=1.05 --samples 0``). It settles in
+headroom (``signoff sim signoff/bound.toml reference --corner ss_cold --at vdd=1.05 --samples 0``, commit 06b58c3). It settles in
 0.035 ms to 7.00 nA, against 7.16 nA at 1.1 V.
 
 Core
@@ -176,7 +177,8 @@ Cold start from a weak source
 -----------------------------
 
 Command: ``signoff sim signoff/bound.toml cold_start_weak --corner tt,ss_cold,ff_hot,sf_hot,fs_cold --at vpk=1.2,1.25,1.3,1.35,1.4 --samples 0``.
-VSTORE starts at 0 V on 100 nF with no load, and the run lasts 45 ms. A start means that PGOOD rises. The table gives the
+The runs were made on commit 06b58c3, with the core on its extraction but before the comparator's turn-on hand-over was
+slowed (1bd7156). VSTORE starts at 0 V on 100 nF with no load, and the run lasts 45 ms. A start means that PGOOD rises. The table gives the
 time to PGOOD and, in parentheses, the time to 1.2 V. Where the part does not start, it gives VSTORE at 45 ms, which is
 the passive path's ceiling.
 
@@ -228,8 +230,8 @@ from 1.4 V peak is kept as the row ``cold_start_weak`` (PGOOD within 40 ms) at e
 Offset over 300 samples
 -----------------------
 
-Command: ``signoff sim signoff/bound.toml offset --corner tt --samples 300``, on the schematic of the core before it
-was drawn. The 300 samples spread from -8.23 mV to 9.90 mV with a sigma of 3.51 mV, so the mean plus and minus three
+Command: ``signoff sim signoff/bound.toml offset --corner tt --samples 300``, on commit 2b86832, with the schematic of
+the core before it was drawn. The 300 samples spread from -8.23 mV to 9.90 mV with a sigma of 3.51 mV, so the mean plus and minus three
 sigma reads -9.39 mV and 11.68 mV, against the row's 20 mV. The sigma matches the geometric program's 3.47 mV.
 
 Peak device voltages
@@ -237,8 +239,8 @@ Peak device voltages
 
 The switches and the PMOS pair are 1.8 V devices. SkyWater's documentation of the kit (Device Details, sections 1.8V
 NMOS FET and 1.8V PMOS FET) states that their models are valid for a drain-source voltage from 0 V to 1.95 V. The peaks
-were read over the last two cycles of a copy of the efficiency bench at ff_hot with 1.8 V peak, on the schematic of the
-core before it was drawn, with the time step held to 20 ns so that any ring after a turn-off is resolved. The copy adds
+were read over the last two cycles of a copy of the efficiency bench at ff_hot with 1.8 V peak, on commit 2b86832 with the
+schematic of the core before it was drawn, with the time step held to 20 ns so that any ring after a turn-off is resolved. The copy adds
 only maximum measures of the drain voltages, and is not kept.
 
 .. list-table::
