@@ -71,29 +71,54 @@ let i_short = -1
 meas tran i_short max i(vpower) from=$&t_start to=25m
 let short_ua = 1e6 * i_short
 
-* Mark the gate rising edges
-let npoints = length(time)
-let half = v(VSTORE) / 2
-let on1 = v(xtop.xcore.GATE1) gt half
-let on2 = v(xtop.xcore.GATE2) gt half
-let rise1 = (on1[1,npoints-1] - on1[0,npoints-2]) gt 0.5
-let rise2 = (on2[1,npoints-1] - on2[0,npoints-2]) gt 0.5
-let tnext = time[1,npoints-1]
+* Count the turn-ons of each switch in each cycle
+* A gate still falling through mid-rail when its drain snaps up is lifted a few tens of mV by the switch's own
+* gate-drain capacitance, which is no new turn-on. A gate therefore counts once it rises above half VSTORE, and
+* again only after it has fallen below a quarter.
+let gate1 = v(xtop.xcore.GATE1)
+let gate2 = v(xtop.xcore.GATE2)
+let store = v(VSTORE)
+let count1 = vector(2) * 0
+let count2 = vector(2) * 0
+let armed1 = 1
+let armed2 = 1
+let index = 0
+while index < length(time)
+  let cycle = floor((time[index] - 15m) / 5m)
+  let inside = (cycle ge 0) * (cycle lt 2)
+  if armed1 * (gate1[index] gt store[index] / 2)
+    let armed1 = 0
+    if inside
+      let count1[cycle] = count1[cycle] + 1
+    end
+  end
+  if gate1[index] lt store[index] / 4
+    let armed1 = 1
+  end
+  if armed2 * (gate2[index] gt store[index] / 2)
+    let armed2 = 0
+    if inside
+      let count2[cycle] = count2[cycle] + 1
+    end
+  end
+  if gate2[index] lt store[index] / 4
+    let armed2 = 1
+  end
+  let index = index + 1
+end
 
 * Count the turn-ons in the last two cycles
 let worst = 1
 let cycle = 0
 while cycle < 2
-  let tstart = 15m + cycle * 5m
-  let window = (tnext ge tstart) * (tnext lt tstart + 5m)
-  let count1 = mean(rise1 * window) * length(window)
-  let count2 = mean(rise2 * window) * length(window)
-  echo "cycle $&cycle after recovery: $&count1 turn-ons of MN1, $&count2 of MN2"
-  if abs(count1 - 1) > abs(worst - 1)
-    let worst = count1
+  let ons1 = count1[cycle]
+  let ons2 = count2[cycle]
+  echo "cycle $&cycle after recovery: $&ons1 turn-ons of MN1, $&ons2 of MN2"
+  if abs(ons1 - 1) > abs(worst - 1)
+    let worst = ons1
   end
-  if abs(count2 - 1) > abs(worst - 1)
-    let worst = count2
+  if abs(ons2 - 1) > abs(worst - 1)
+    let worst = ons2
   end
   let cycle = cycle + 1
 end

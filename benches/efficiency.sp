@@ -30,11 +30,11 @@ vearly early 0 {early}
 rearly early 0 1meg
 
 .save v(INP) v(INN) v(VSTORE) i(lcoil) i(vstore) v(xtop.xcore.GATE1) v(xtop.xcore.GATE2) v(early)
-.tran 2u 20m 0 2u
+.tran 2u 15m 0 10u
 
 .control
 set num_threads=1
-echo "efficiency: 4 input cycles, the last 2 measured"
+echo "efficiency: 3 input cycles, the last 2 measured"
 
 * Raise both sense devices' threshold on top of any mismatch draw
 * A stress run sets early to about 17.5 mV, which moves each turn-off some 14 mV earlier (three sigma of the offset budget).
@@ -67,34 +67,59 @@ let pin = (v(INP) - v(INN)) * i(lcoil)
 let pload = v(VSTORE) * i(vstore)
 let pin_avg = 0
 let pload_avg = 0
-meas tran pin_avg avg pin from=10m to=20m
-meas tran pload_avg avg pload from=10m to=20m
+meas tran pin_avg avg pin from=5m to=15m
+meas tran pload_avg avg pload from=5m to=15m
 let eta_pct = 100 * pload_avg / pin_avg
 let pout_uw = 1e6 * pload_avg
 
-* Mark the gate rising edges
-let npoints = length(time)
-let half = v(VSTORE) / 2
-let on1 = v(xtop.xcore.GATE1) gt half
-let on2 = v(xtop.xcore.GATE2) gt half
-let rise1 = (on1[1,npoints-1] - on1[0,npoints-2]) gt 0.5
-let rise2 = (on2[1,npoints-1] - on2[0,npoints-2]) gt 0.5
-let tnext = time[1,npoints-1]
+* Count the turn-ons of each switch in each measured cycle
+* A gate still falling through mid-rail when its drain snaps up is lifted a few tens of mV by the switch's own
+* gate-drain capacitance, which is no new turn-on. A gate therefore counts once it rises above half VSTORE, and
+* again only after it has fallen below a quarter.
+let gate1 = v(xtop.xcore.GATE1)
+let gate2 = v(xtop.xcore.GATE2)
+let store = v(VSTORE)
+let count1 = vector(2) * 0
+let count2 = vector(2) * 0
+let armed1 = 1
+let armed2 = 1
+let index = 0
+while index < length(time)
+  let cycle = floor((time[index] - 5m) / 5m)
+  let inside = (cycle ge 0) * (cycle lt 2)
+  if armed1 * (gate1[index] gt store[index] / 2)
+    let armed1 = 0
+    if inside
+      let count1[cycle] = count1[cycle] + 1
+    end
+  end
+  if gate1[index] lt store[index] / 4
+    let armed1 = 1
+  end
+  if armed2 * (gate2[index] gt store[index] / 2)
+    let armed2 = 0
+    if inside
+      let count2[cycle] = count2[cycle] + 1
+    end
+  end
+  if gate2[index] lt store[index] / 4
+    let armed2 = 1
+  end
+  let index = index + 1
+end
 
 * Keep the count furthest from one
 let worst = 1
 let cycle = 0
 while cycle < 2
-  let tstart = 10m + cycle * 5m
-  let window = (tnext ge tstart) * (tnext lt tstart + 5m)
-  let count1 = mean(rise1 * window) * length(window)
-  let count2 = mean(rise2 * window) * length(window)
-  echo "cycle $&cycle: $&count1 turn-ons of MN1, $&count2 of MN2"
-  if abs(count1 - 1) > abs(worst - 1)
-    let worst = count1
+  let ons1 = count1[cycle]
+  let ons2 = count2[cycle]
+  echo "cycle $&cycle: $&ons1 turn-ons of MN1, $&ons2 of MN2"
+  if abs(ons1 - 1) > abs(worst - 1)
+    let worst = ons1
   end
-  if abs(count2 - 1) > abs(worst - 1)
-    let worst = count2
+  if abs(ons2 - 1) > abs(worst - 1)
+    let worst = ons2
   end
   let cycle = cycle + 1
 end

@@ -38,7 +38,7 @@ rtrim0_ref 0 TRIM0_REF 1k
 xref INP_REF INN_REF VSTORE_REF VSTORE_REF 0 EN_REF TRIM1_REF TRIM0_REF PGOOD_REF bound_top
 
 .save v(VSTORE) v(VSTORE_REF) v(xtop.xcore.GATE1) v(xtop.xcore.GATE2)
-.tran 10u 16.5m 0 2u
+.tran 10u 16.5m 0 10u
 
 .control
 set num_threads=1
@@ -56,14 +56,41 @@ meas tran droop max shortfall from=6.25m to=16.25m
 let droop_mv = 1e3 * droop
 echo "VSTORE at the edge: $&v_edge V stepped, $&v_edge_ref V disabled"
 
-* Mark the gate rising edges
-let npoints = length(time)
-let half = v(VSTORE) / 2
-let on1 = v(xtop.xcore.GATE1) gt half
-let on2 = v(xtop.xcore.GATE2) gt half
-let rise1 = (on1[1,npoints-1] - on1[0,npoints-2]) gt 0.5
-let rise2 = (on2[1,npoints-1] - on2[0,npoints-2]) gt 0.5
-let tnext = time[1,npoints-1]
+* Count the turn-ons of each switch in each cycle
+* A gate still falling through mid-rail when its drain snaps up is lifted a few tens of mV by the switch's own
+* gate-drain capacitance, which is no new turn-on. A gate therefore counts once it rises above half VSTORE, and
+* again only after it has fallen below a quarter.
+let gate1 = v(xtop.xcore.GATE1)
+let gate2 = v(xtop.xcore.GATE2)
+let store = v(VSTORE)
+let count1 = vector(2) * 0
+let count2 = vector(2) * 0
+let armed1 = 1
+let armed2 = 1
+let index = 0
+while index < length(time)
+  let cycle = floor((time[index] - 5m) / 5m)
+  let inside = (cycle ge 0) * (cycle lt 2) * (time[index] ge 6.25m)
+  if armed1 * (gate1[index] gt store[index] / 2)
+    let armed1 = 0
+    if inside
+      let count1[cycle] = count1[cycle] + 1
+    end
+  end
+  if gate1[index] lt store[index] / 4
+    let armed1 = 1
+  end
+  if armed2 * (gate2[index] gt store[index] / 2)
+    let armed2 = 0
+    if inside
+      let count2[cycle] = count2[cycle] + 1
+    end
+  end
+  if gate2[index] lt store[index] / 4
+    let armed2 = 1
+  end
+  let index = index + 1
+end
 
 * Keep the largest count in one input cycle
 * Cycles are counted from the source's zero crossings, so that each holds one conduction of each switch.
@@ -71,16 +98,14 @@ let tnext = time[1,npoints-1]
 let ons_max = 0
 let cycle = 0
 while cycle < 2
-  let tstart = 5m + cycle * 5m
-  let window = (tnext ge max(tstart, 6.25m)) * (tnext lt tstart + 5m)
-  let count1 = mean(rise1 * window) * length(window)
-  let count2 = mean(rise2 * window) * length(window)
-  echo "cycle $&cycle after the edge: $&count1 turn-ons of MN1, $&count2 of MN2"
-  if count1 > ons_max
-    let ons_max = count1
+  let ons1 = count1[cycle]
+  let ons2 = count2[cycle]
+  echo "cycle $&cycle after the edge: $&ons1 turn-ons of MN1, $&ons2 of MN2"
+  if ons1 > ons_max
+    let ons_max = ons1
   end
-  if count2 > ons_max
-    let ons_max = count2
+  if ons2 > ons_max
+    let ons_max = ons2
   end
   let cycle = cycle + 1
 end

@@ -256,6 +256,22 @@ A vector named like a node hid that node in v().
    ``let hf = ...`` made ``v(HF)`` read the scalar, so a crossing measure returned nonsense. Measure vectors now have
    names that are no node's.
 
+The benches counted a falling gate twice.
+   On the drawn core, 3 of the 60 mismatch samples counted two turn-ons of one switch in a cycle. In the run of seed 6
+   the gate falls through 0.73 V, about half of VSTORE, just as the drain snaps up, and the switch's own gate-drain
+   capacitance lifts it back to 0.76 V for 0.3 us until the drain-high break pulls it down. QB and Q of that comparator
+   do not move, so the comparator never turned on again, but the count crossed half of VSTORE twice. The efficiency,
+   enable-step and dip benches now count a gate once it rises above half of VSTORE and again only after it has fallen
+   below a quarter. All 60 samples then read one turn-on per cycle.
+
+CI took 45 minutes and 273 CPU-minutes.
+   The 74 efficiency runs on the extracted core took about 2 minutes each, and the brown-out, enable-step and weak cold
+   start benches another 80 CPU-minutes. The efficiency bench now simulates three input cycles instead of four, the
+   first still left to settle, and the efficiency, enable-step and band benches let the solver take steps of up to 10 us
+   instead of 2 us. The edges still get short steps from the solver's error control. At tt the efficiency moved from
+   97.346 % to 97.348 % and a run took 67 s instead of 110 s. The dip bench keeps its 2 us steps, because it ends the
+   dip at the first time point below 0.5 V, and 10 us steps moved its lowest VSTORE by up to 45 mV.
+
 The sizing bench read 23 % too much idle current through the core.
    Its ideal 10 nA sinks pulled the idle hold-off's bias input below VSS, which opened the hold-off's pass device and
    drew 10 nA from VDDC. The bench now sinks the bias through an NMOS mirror, as the reference does, and reads 3.2 %.
