@@ -1,5 +1,6 @@
 # BOUND core layout
 
+import collections
 import pathlib
 import sys
 
@@ -20,6 +21,8 @@ GRID = 0.005
 PITCH = 0.7
 TRACK = 0.34
 SPACE = 0.36
+WIDE = 2.1
+SHIFT = 14.0
 POWER_TRACK = 1.2
 POWER_NETS = {"INP", "INN", "VSTORE", "VSS"}
 layout = db.Layout()
@@ -217,14 +220,22 @@ def place_caps(cell, x, y, entries, parts):
     return pins, x - 2.0, top
 
 
-def channel(cell, bottom, pins, widths, minimum=0):
-    """One met3 track per net, in order of first use, and a stub from each pin to its track"""
-    tracks, y = {}, bottom
+def channel(cell, bottom, pins, widths, minimum=0, side=None):
+    """One met3 track per net, and a stub from each pin to its track
+
+    Each stub and each trunk costs a crossing for every track that it passes, so a net with many pins or a trunk
+    downwards takes a low track and a net with a trunk upwards a high one. Ties keep the order of first use.
+    """
+    side = side or (lambda net: (0, 0))
+    weight = {}
     for pin in pins:
-        if pin.net not in tracks:
-            width = widths.get(pin.net, TRACK)
-            tracks[pin.net] = (y, y + width)
-            y += width + SPACE
+        weight[pin.net] = weight.get(pin.net, 0) + 1
+    nets = sorted(weight, key=lambda net: -(weight[net] + side(net)[0] - side(net)[1]))
+    tracks, y = {}, bottom
+    for net in nets:
+        width = widths.get(net, TRACK)
+        tracks[net] = (y, y + width)
+        y += width + SPACE
     for pin in pins:
         low, high = tracks[pin.net]
         half = pin.width / 2
@@ -255,26 +266,64 @@ def draw_tracks(cell, channels, trunks, ends=None):
                 rect(cell, "via3", x - 0.1, (low + high) / 2 - 0.1, x + 0.1, (low + high) / 2 + 0.1)
 
 
-def block(name, plan, parts, ports):
-    """Rows bottom up, each with its channel above, joined by met4 trunks; ports reach the bottom edge"""
-    cell = layout.create_cell(name)
-    counts = {}
-    for _, _, entries, _ in plan:
-        for entry in entries:
-            counts[entry] = counts.get(entry, 0) + 1
-    channels, y, right = [], 0.0, 0.0
+Row = collections.namedtuple("Row", "groups minimum shift matched", defaults=(0, 0.0, False))
 
-    # Place each row and its channel
-    for kind, net, entries, minimum in plan:
-        if kind == "cap":
-            pins, end, top = place_caps(cell, 1.0, y + 1.5, entries, parts)
-            top, cap_right = top + 1.5, end
-        else:
-            pins, end, top = place_group(cell, 0.0, y, kind, net, entries, parts, counts)
-        tracks, y = channel(cell, top + 0.5, pins, {}, minimum)
+
+def row_nets(row, parts):
+    """Nets that a row brings to its channel"""
+    nets = set()
+    for kind, net, entries in row.groups:
+        if kind != "cap":
+            nets.add(net)
+        for entry in entries:
+            if entry != "dummy":
+                nets.update(parts[entry][0][:3] if kind != "cap" else parts[entry][0])
+    return nets
+
+
+def block(name, plan, parts, ports, lanes=None, quiet=()):
+    """Rows bottom up, each with its channel above, joined by met4 trunks; ports reach the bottom edge
+
+    A net in lanes gets its trunk at the given x, left of every row. A net in quiet keeps WIDE from the trunks
+    beside it.
+    """
+    cell = layout.create_cell(name)
+    lanes = lanes or {}
+    margin = max(lanes.values()) + 0.8 if lanes else 0.0
+    counts = {}
+    for row in plan:
+        for _, _, entries in row.groups:
+            for entry in entries:
+                counts[entry] = counts.get(entry, 0) + 1
+
+    # Give the matched rows one channel height, and find where each net leaves each channel
+    nets = [row_nets(row, parts) for row in plan]
+    matched = max([len(found) for row, found in zip(plan, nets) if row.matched] or [0])
+
+    def side(index):
+        def key(net):
+            below = net in ports or any(net in found for found in nets[:index])
+            above = any(net in found for found in nets[index + 1:])
+            return int(below), int(above)
+        return key
+
+    # Place each row's groups left to right and its channel above them
+    channels, y, right, cap_right = [], 0.0, 0.0, None
+    for index, row in enumerate(plan):
+        pins, x, top = [], margin + row.shift, y
+        for kind, net, entries in row.groups:
+            if kind == "cap":
+                found, end, group_top = place_caps(cell, x + 1.0, y + 1.5, entries, parts)
+                group_top, cap_right = group_top + 1.5, end
+            else:
+                found, end, group_top = place_group(cell, x, y, kind, net, entries, parts, counts)
+            pins += found
+            x, top = end + 2.0, max(top, group_top)
+        minimum = matched if row.matched else row.minimum
+        tracks, y = channel(cell, top + 0.5, pins, {}, minimum, side(index))
         channels.append((pins, tracks))
         y += 0.5
-        right = max(right, end)
+        right = max(right, x - 2.0)
 
     # Give a trunk to each port and to each net that several channels use, near the middle of its pins
     used, centre = {}, {}
@@ -287,13 +336,14 @@ def block(name, plan, parts, ports):
     wanted = {net: sum(centre[net]) / len(centre[net]) for net in shared}
 
     # Keep the trunks that reach the capacitors' channel clear of their plates
-    for net in channels[-1][1] if plan[-1][0] == "cap" else []:
+    for net in channels[-1][1] if cap_right is not None else []:
         if net in wanted:
             wanted[net] = max(wanted[net], cap_right + 1.0)
-    trunks, x = {}, -1.0
-    for net in sorted(shared, key=lambda net: wanted[net]):
-        x = snap(max(wanted[net], x + PITCH))
-        trunks[net] = x
+    trunks, x, previous = dict(lanes), max(lanes.values(), default=-1.0), None
+    for net in sorted((net for net in shared if net not in lanes), key=lambda net: wanted[net]):
+        gap = WIDE if net in quiet or previous in quiet else PITCH
+        x = snap(max(wanted[net], x + gap))
+        trunks[net], previous = x, net
     draw_tracks(cell, channels, trunks)
     for net, x in trunks.items():
         levels = [(low + high) / 2 for _, tracks in channels for other, (low, high) in tracks.items() if other == net]
@@ -304,45 +354,55 @@ def block(name, plan, parts, ports):
 
 # Floor plan
 
+# The driver and the logic sit below the pair and the PMOS array, so that no logic trunk runs past D, E or G, and
+# every device on D, E and G sits in the pair's row or the array
 COMPARATOR = [
-    ("p", "VSS", ["XMNDRIVE", "XMNSTARVE", "XMNSHPULL", "XMNOFF", "XMNGATELOW", "XMNGLOWSTARVE", "XMNSH", "XMNSHOFF", "XMNSHINV",
-                  "XMNENB", "XMNBIAS"], 0),
-    ("n", "VDDC", ["XMPDRIVEEN", "XMPDRIVE", "XMPGATELOW", "XMPSHEN", "XMPSH", "XMPSHINV", "XMPSHBREAK", "XMPENB", "XMPBIASOFF",
-                   "XMPARMINV", "XMPREADY", "XMPREADYOFF", "XMPQ", "XMPHOLD", "XMPPUSHQ", "XMPPUSHREADY"], 0),
-    ("p", "VSS", ["dummy", "XMNREF", "XMNSENSE", "XMNSENSE", "XMNREF", "dummy", "XMNGAIN", "XMNCLAMP", "XMNTRIM0",
-                  "XMNTRIM1", "XMNTRIM2", "XMNARMINV", "XMNREADY", "XMNREADYSTARVE", "XMNQ", "XMNHOLD"], 0),
+    Row([("p", "VSS", ["XMNOFF", "XMNDRIVE", "XMNGATELOW", "XMNSHPULL", "XMNSH", "XMNSHOFF", "XMNSHINV", "XMNENB",
+                       "XMNBIAS"])]),
+    Row([("n", "VDDC", ["XMPDRIVE", "XMPDRIVEEN", "XMPGATELOW", "XMPSHEN", "XMPSH", "XMPSHINV", "XMPSHBREAK", "XMPENB",
+                        "XMPBIASOFF", "XMPARMINV", "XMPREADY", "XMPREADYOFF", "XMPQ", "XMPHOLD"])]),
+    # Capacitor nodes at the left, next to their lanes
+    Row([("p", "VSS", ["XMNTIMERRESET", "XMNTIMEOUT", "XMNFREECLEAR", "XMNFREEB", "XMNFREEOK", "XMNUP", "XMNBIASLOW",
+                       "XMNARMINV", "XMNQ", "XMNHOLD"])]),
+    Row([("n", "VDDC", ["XMPTIMERON", "XMPTIMEOUT", "XMPFREESET", "XMPFREEEN", "XMPFREEB", "XMPFREEOK", "XMPBIASLOW",
+                        "XMPSETB1", "XMPSETB2", "XMPSETB3", "XMPSETHOLD", "XMPSETREADY", "XMPSETFREE", "XMPKEEP",
+                        "XMPKEEPARM", "XMPKEEPT", "XMPENABLE"])]),
+    Row([("p", "VSS", ["XMNSETB1", "XMNSETB2", "XMNSETB3", "XMNREADY", "XMNSETFREE", "XMNSETHOLD", "XMNSETREADY",
+                       "XMNKEEP", "XMNKEEPARM", "XMNKEEPT", "XMNENABLE"])]),
+    # The starve devices are copies of the pair device and flank it, so G stays in this row and the array. E's
+    # set and keep devices sit beside the gain device.
+    Row([("p", "VSS", ["XMNREADYSTARVE", "XMNTRIM2", "XMNSTARVE", "XMNGLOWSTARVE", "XMNFREESTARVE", "dummy", "XMNREF",
+                       "XMNSENSE", "XMNSENSE", "XMNREF", "dummy", "XMNCLAMP", "XMNTRIM0", "XMNTRIM1", "XMNGAIN"]),
+         ("n", "VDDC", ["XMPPUSHREADY", "XMPPUSHQ", "XMPSET", "XMPKEEPE"]),
+         ("p", "VSS", ["XMNSET", "XMNKEEPE"])], shift=SHIFT),
     # Unit fingers of PB in one array. The middle three columns are a Latin square of REF, SENSE and BIAS, and the
     # rows get equal channels so that the square keeps its centroid
-    ("n", "VDDC", ["dummy", "XMPTRIM0A", "XMPTRIM0B", "XMPGAIN", "XMPREF", "XMPSENSE", "XMPBIAS", "XMPGAIN", "XMPTRIM1A",
-                   "XMPTRIM1B", "dummy"], 14),
-    ("n", "VDDC", ["dummy", "XMPTRIM2A", "XMPTRIM2B", "XMPPUSH", "XMPSENSE", "XMPBIAS", "XMPREF", "XMPPUSH",
-                   "XMPREADYSRC", "dummy", "dummy"], 14),
-    ("n", "VDDC", ["dummy", "XMPTIMERA", "XMPTIMERB", "XMPBIAS", "XMPBIAS", "XMPREF", "XMPSENSE", "XMPUPA", "XMPUPB",
-                   "dummy", "dummy"], 14),
-    ("n", "VDDC", ["XMPSET", "XMPSETHOLD", "XMPSETREADY", "XMPSETFREE", "XMPKEEP", "XMPKEEPARM", "XMPKEEPE", "XMPKEEPT",
-                   "XMPENABLE", "XMPSETB1", "XMPSETB2", "XMPSETB3", "XMPBIASLOW", "XMPFREESET", "XMPFREEEN", "XMPFREEB",
-                   "XMPFREEOK", "XMPTIMERON", "XMPTIMEOUT"], 0),
-    ("p", "VSS", ["XMNSETFREE", "XMNSET", "XMNSETHOLD", "XMNSETREADY", "XMNKEEP", "XMNKEEPARM", "XMNKEEPE", "XMNKEEPT",
-                  "XMNENABLE", "XMNSETB1", "XMNSETB2", "XMNSETB3"], 0),
-    ("p", "VSS", ["XMNUP", "XMNBIASLOW", "XMNFREECLEAR", "XMNFREESTARVE", "XMNFREEB", "XMNFREEOK", "XMNTIMERRESET",
-                  "XMNTIMEOUT"], 0),
-    ("cap", None, ["XCTIMER", "XCFREE"], 0),
+    Row([("n", "VDDC", ["dummy", "XMPTRIM0A", "XMPTRIM0B", "XMPGAIN", "XMPREF", "XMPSENSE", "XMPBIAS", "XMPGAIN",
+                        "XMPTRIM1A", "XMPTRIM1B", "dummy"])], matched=True),
+    Row([("n", "VDDC", ["dummy", "XMPTRIM2A", "XMPTRIM2B", "XMPPUSH", "XMPSENSE", "XMPBIAS", "XMPREF", "XMPPUSH",
+                        "XMPREADYSRC", "dummy", "dummy"])], matched=True),
+    Row([("n", "VDDC", ["dummy", "XMPTIMERA", "XMPTIMERB", "XMPBIAS", "XMPBIAS", "XMPREF", "XMPSENSE", "XMPUPA",
+                        "XMPUPB", "dummy", "dummy"])], matched=True),
+    Row([("cap", None, ["XCTIMER", "XCFREE"])]),
 ]
 COMPARATOR_PORTS = ["VSS", "VDDC", "REF", "EN", "IB", "T0", "T1", "T2", "HOLD", "GATE", "SENSE"]
+COMPARATOR_LANES = {"CT": 0.4, "FREE": 1.1}
+COMPARATOR_QUIET = ("D", "E", "G", "GATE")
 
+# GATE1's devices at the left and GATE2's at the right, next to their comparators
 HOLDOFF = [
-    ("p", "VSS", ["XMNN1", "XMNN2", "XMON", "XMAN1", "XMAN2", "XMHN", "XMPASS"], 0),
-    ("n", "VDDC", ["XMNP1", "XMNP2", "XMOP", "XMAP1", "XMAP2", "XMHP", "XMSET", "XMOFF", "XMD", "XMQ"], 0),
+    Row([("p", "VSS", ["XMNN1", "XMON", "XMAN1", "XMAN2", "XMHN", "XMPASS", "XMNN2"])]),
+    Row([("n", "VDDC", ["XMNP1", "XMOP", "XMAP1", "XMAP2", "XMHP", "XMSET", "XMOFF", "XMD", "XMQ", "XMNP2"])]),
     # Ramp devices two rows away from the gates
-    ("p", "VSS", ["XMCLR", "XMCMP"], 0),
-    ("n", "VDDC", ["XMK1", "XMK2", "XMT"], 0),
-    ("cap", None, ["XCT"], 0),
+    Row([("p", "VSS", ["XMCLR", "XMCMP"])]),
+    Row([("n", "VDDC", ["XMK1", "XMK2", "XMT"])]),
+    Row([("cap", None, ["XCT"])]),
 ]
 HOLDOFF_PORTS = ["VSS", "VDDC", "IB", "HOLD", "GATE1", "GATE2"]
 
-# Top channel, bottom up: the power path nearest the power stage
-TOP_TRACKS = ["VSS", "INP", "INN", "VSTORE", "GATE1", "GATE2", "HOLD", "VDDC", "COMP_EN", "IB1", "IB2", "IB3",
-              "TRIM_T0", "TRIM_T1", "TRIM_T2"]
+# Top channel, bottom up: the power path nearest the power stage, the gates nearest the comparators
+TOP_TRACKS = ["VSS", "INP", "INN", "VSTORE", "IB1", "IB2", "IB3", "TRIM_T0", "TRIM_T1", "TRIM_T2", "HOLD", "COMP_EN",
+              "VDDC", "GATE1", "GATE2"]
 
 
 def label(cell, net, low, high, x):
@@ -357,7 +417,8 @@ def core():
     found = subcircuits("bound_core", "bound_comparator", "bound_holdoff")
     top = layout.create_cell("bound_core")
     comparator, comparator_ports, comparator_width = block(
-        "bound_comparator", COMPARATOR, found["bound_comparator"]["parts"], COMPARATOR_PORTS)
+        "bound_comparator", COMPARATOR, found["bound_comparator"]["parts"], COMPARATOR_PORTS, COMPARATOR_LANES,
+        COMPARATOR_QUIET)
     holdoff, holdoff_ports, holdoff_width = block(
         "bound_holdoff", HOLDOFF, found["bound_holdoff"]["parts"], HOLDOFF_PORTS)
     parts = found["bound_core"]["parts"]
