@@ -22,7 +22,8 @@ PITCH = 0.7
 TRACK = 0.34
 SPACE = 0.36
 WIDE = 2.1
-SHIFT = 14.0
+PAD = 0.32
+SHIFT = 14.8
 POWER_TRACK = 1.2
 POWER_NETS = {"INP", "INN", "VSTORE", "VSS"}
 layout = db.Layout()
@@ -223,14 +224,30 @@ def place_caps(cell, x, y, entries, parts):
 def channel(cell, bottom, pins, widths, minimum=0, side=None):
     """One met3 track per net, and a stub from each pin to its track
 
-    Each stub and each trunk costs a crossing for every track that it passes, so a net with many pins or a trunk
-    downwards takes a low track and a net with a trunk upwards a high one. Ties keep the order of first use.
+    Each stub and each trunk costs a crossing for every track that it passes, so a net with more pins and trunks
+    below than above takes a low track. Ties keep the order of first use.
     """
     side = side or (lambda net: (0, 0))
     weight = {}
     for pin in pins:
-        weight[pin.net] = weight.get(pin.net, 0) + 1
-    nets = sorted(weight, key=lambda net: -(weight[net] + side(net)[0] - side(net)[1]))
+        weight[pin.net] = weight.get(pin.net, 0) + (1 if pin.y < bottom else -1)
+    order = sorted(weight, key=lambda net: -(weight[net] + side(net)[0] - side(net)[1]))
+
+    # Where a stub from below and one from above share an x, the lower one must end first
+    lower = {net: set() for net in order}
+    for up in pins:
+        for down in pins:
+            if up.y < bottom <= down.y and abs(up.x - down.x) < (up.width + down.width) / 2 + 0.14:
+                if up.net == down.net:
+                    sys.exit(f"channel at {bottom:.2f}: two stubs of {up.net} at {up.x:.2f} and {down.x:.2f}")
+                lower[down.net].add(up.net)
+    nets = []
+    while order:
+        ready = [net for net in order if not lower[net] - set(nets)]
+        if not ready:
+            sys.exit(f"channel at {bottom:.2f}: stubs of {', '.join(order)} cross")
+        nets.append(ready[0])
+        order.remove(ready[0])
     tracks, y = {}, bottom
     for net in nets:
         width = widths.get(net, TRACK)
@@ -266,7 +283,7 @@ def draw_tracks(cell, channels, trunks, ends=None):
                 rect(cell, "via3", x - 0.1, (low + high) / 2 - 0.1, x + 0.1, (low + high) / 2 + 0.1)
 
 
-Row = collections.namedtuple("Row", "groups minimum shift matched", defaults=(0, 0.0, False))
+Row = collections.namedtuple("Row", "groups shift facing down", defaults=(0.0, False, False))
 
 
 def row_nets(row, parts):
@@ -281,11 +298,25 @@ def row_nets(row, parts):
     return nets
 
 
+def place_row(cell, row, x, y, parts, counts):
+    """Groups of a row left to right, each in its own ring"""
+    pins, top, right, cap_right = [], y, x, None
+    for kind, net, entries in row.groups:
+        if kind == "cap":
+            found, end, group_top = place_caps(cell, x + 1.0, y + 1.5, entries, parts)
+            group_top, cap_right = group_top + 1.5, end
+        else:
+            found, end, group_top = place_group(cell, x, y, kind, net, entries, parts, counts)
+        pins += found
+        x, top, right = end + 2.0, max(top, group_top), end
+    return pins, right, top, cap_right
+
+
 def block(name, plan, parts, ports, lanes=None, quiet=()):
     """Rows bottom up, each with its channel above, joined by met4 trunks; ports reach the bottom edge
 
-    A net in lanes gets its trunk at the given x, left of every row. A net in quiet keeps WIDE from the trunks
-    beside it.
+    A facing row is drawn mirrored right above the channel of the row below, and shares it. A net in lanes gets its
+    trunk at the given x, left of every row, and a net in quiet keeps WIDE from the trunks beside it.
     """
     cell = layout.create_cell(name)
     lanes = lanes or {}
@@ -296,9 +327,20 @@ def block(name, plan, parts, ports, lanes=None, quiet=()):
             for entry in entries:
                 counts[entry] = counts.get(entry, 0) + 1
 
-    # Give the matched rows one channel height, and find where each net leaves each channel
-    nets = [row_nets(row, parts) for row in plan]
-    matched = max([len(found) for row, found in zip(plan, nets) if row.matched] or [0])
+    # Group the rows by channel, find the nets that a row sends down, and where each net leaves each channel
+    groups = []
+    for row in plan:
+        if row.facing:
+            groups[-1].append(row)
+        else:
+            groups.append([row])
+    own = [[row_nets(row, parts) for row in rows] for rows in groups]
+    sent = [set() for _ in groups]
+    for index, rows in enumerate(groups):
+        if rows[0].down:
+            sent[index] = own[index][0] - set().union(*own[index][1:], *(found for later in own[index + 1:] for found in later))
+    nets = [own[index][0] - sent[index] | set().union(*own[index][1:]) | (sent[index + 1] if index + 1 < len(groups) else set())
+            for index in range(len(groups))]
 
     def side(index):
         def key(net):
@@ -307,33 +349,58 @@ def block(name, plan, parts, ports, lanes=None, quiet=()):
             return int(below), int(above)
         return key
 
-    # Place each row's groups left to right and its channel above them
-    channels, y, right, cap_right = [], 0.0, 0.0, None
-    for index, row in enumerate(plan):
-        pins, x, top = [], margin + row.shift, y
-        for kind, net, entries in row.groups:
-            if kind == "cap":
-                found, end, group_top = place_caps(cell, x + 1.0, y + 1.5, entries, parts)
-                group_top, cap_right = group_top + 1.5, end
-            else:
-                found, end, group_top = place_group(cell, x, y, kind, net, entries, parts, counts)
-            pins += found
-            x, top = end + 2.0, max(top, group_top)
-        minimum = matched if row.matched else row.minimum
-        tracks, y = channel(cell, top + 0.5, pins, {}, minimum, side(index))
-        channels.append((pins, tracks))
-        y += 0.5
-        right = max(right, x - 2.0)
+    # Draw a row apart, then set it in place, mirrored if it faces down
+    def draw(row):
+        scratch = layout.create_cell("scratch")
+        pins, end, height, caps = place_row(scratch, row, margin + row.shift, 0.0, parts, counts)
+        return scratch, pins, end, height, caps
 
-    # Give a trunk to each port and to each net that several channels use, near the middle of its pins
-    used, centre = {}, {}
+    def settle(drawn, y, facing):
+        scratch, pins, end, height, caps = drawn
+        move = db.DTrans(db.DTrans.M0, db.DVector(0, y + height)) if facing else db.DTrans(db.DVector(0, y))
+        cell.insert(db.DCellInstArray(scratch.cell_index(), move)).flatten()
+        layout.delete_cell(scratch.cell_index())
+        return [Pin(pin.net, pin.x, snap(y + height - pin.y if facing else y + pin.y), pin.width, pin.layer) for pin in pins]
+
+    # Place each row and its channel above it. A facing row above the channel joins it, and so do the pins that
+    # a row sends down.
+    channels, y, right, cap_right, settled = [], 0.0, 0.0, None, None
+    for index, rows in enumerate(groups):
+        if settled is None:
+            drawn = draw(rows[0])
+            settled, top = settle(drawn, y, False), y + drawn[3]
+        right, cap_right = max(right, drawn[2]), drawn[4] if drawn[4] is not None else cap_right
+        pins = [pin for pin in settled if pin.net not in sent[index]]
+        bottom, settled, facing = top + 0.5, None, len(rows) > 1
+        following = groups[index + 1][0] if index + 1 < len(groups) else None
+        if facing or following and following.down:
+            drawn = draw(rows[1] if facing else following)
+            base = snap(bottom + len(nets[index]) * PITCH - SPACE + 0.5)
+            placed = settle(drawn, base, facing)
+            # A pin's y is the lower edge of its pad, so a stub from above must reach the pad's upper edge
+            pins += placed if facing else [Pin(pin.net, pin.x, pin.y + PAD, pin.width, pin.layer)
+                                           for pin in placed if pin.net in sent[index + 1]]
+            right = max(right, drawn[2])
+            if facing:
+                # Let two rings of one kind and width share a side, and keep an n-well clear of a p-ring
+                kinds = {group[0] for group in rows[1].groups + (following.groups if following else [])}
+                y = base + drawn[3] - (0.41 if len(kinds) == 1 else -1.5)
+            else:
+                settled, top = placed, base + drawn[3]
+        tracks, end = channel(cell, bottom, pins, {}, side=side(index))
+        if not facing and settled is None:
+            y = end + 0.5
+        channels.append((pins, tracks))
+
+    # Give a trunk to each port and to each net that several channels use, where its tracks need the least length
+    used, ends = {}, {}
     for pins, tracks in channels:
         for net in tracks:
             used[net] = used.get(net, 0) + 1
             xs = [pin.x for pin in pins if pin.net == net]
-            centre.setdefault(net, []).extend(xs)
+            ends.setdefault(net, []).extend((min(xs), max(xs)))
     shared = [net for net in used if used[net] > 1 or net in ports]
-    wanted = {net: sum(centre[net]) / len(centre[net]) for net in shared}
+    wanted = {net: sorted(ends[net])[len(ends[net]) // 2] for net in shared}
 
     # Keep the trunks that reach the capacitors' channel clear of their plates
     for net in channels[-1][1] if cap_right is not None else []:
@@ -355,34 +422,35 @@ def block(name, plan, parts, ports, lanes=None, quiet=()):
 # Floor plan
 
 # The driver and the logic sit below the pair and the PMOS array, so that no logic trunk runs past D, E or G, and
-# every device on D, E and G sits in the pair's row or the array
+# every device on D, E and G sits in the pair's row or the array. Facing rows share a channel.
 COMPARATOR = [
     Row([("p", "VSS", ["XMNOFF", "XMNDRIVE", "XMNGATELOW", "XMNSHPULL", "XMNSH", "XMNSHOFF", "XMNSHINV", "XMNENB",
                        "XMNBIAS"])]),
     Row([("n", "VDDC", ["XMPDRIVE", "XMPDRIVEEN", "XMPGATELOW", "XMPSHEN", "XMPSH", "XMPSHINV", "XMPSHBREAK", "XMPENB",
-                        "XMPBIASOFF", "XMPARMINV", "XMPREADY", "XMPREADYOFF", "XMPQ", "XMPHOLD"])]),
+                        "XMPBIASOFF", "XMPARMINV", "XMPREADY", "XMPREADYOFF", "XMPQ", "XMPHOLD"])], shift=0.6, facing=True),
     # Capacitor nodes at the left, next to their lanes
     Row([("p", "VSS", ["XMNTIMERRESET", "XMNTIMEOUT", "XMNFREECLEAR", "XMNFREEB", "XMNFREEOK", "XMNUP", "XMNBIASLOW",
                        "XMNARMINV", "XMNQ", "XMNHOLD"])]),
     Row([("n", "VDDC", ["XMPTIMERON", "XMPTIMEOUT", "XMPFREESET", "XMPFREEEN", "XMPFREEB", "XMPFREEOK", "XMPBIASLOW",
                         "XMPSETB1", "XMPSETB2", "XMPSETB3", "XMPSETHOLD", "XMPSETREADY", "XMPSETFREE", "XMPKEEP",
-                        "XMPKEEPARM", "XMPKEEPT", "XMPENABLE"])]),
+                        "XMPKEEPARM", "XMPKEEPT", "XMPENABLE"])], shift=0.75, facing=True),
     Row([("p", "VSS", ["XMNSETB1", "XMNSETB2", "XMNSETB3", "XMNREADY", "XMNSETFREE", "XMNSETHOLD", "XMNSETREADY",
                        "XMNKEEP", "XMNKEEPARM", "XMNKEEPT", "XMNENABLE"])]),
     # The starve devices are copies of the pair device and flank it, so G stays in this row and the array. E's
-    # set and keep devices sit beside the gain device.
+    # set and keep devices sit beside the gain device. Nets that no row above uses go to the channel below.
     Row([("p", "VSS", ["XMNREADYSTARVE", "XMNTRIM2", "XMNSTARVE", "XMNGLOWSTARVE", "XMNFREESTARVE", "dummy", "XMNREF",
                        "XMNSENSE", "XMNSENSE", "XMNREF", "dummy", "XMNCLAMP", "XMNTRIM0", "XMNTRIM1", "XMNGAIN"]),
          ("n", "VDDC", ["XMPPUSHREADY", "XMPPUSHQ", "XMPSET", "XMPKEEPE"]),
-         ("p", "VSS", ["XMNSET", "XMNKEEPE"])], shift=SHIFT),
-    # Unit fingers of PB in one array. The middle three columns are a Latin square of REF, SENSE and BIAS, and the
-    # rows get equal channels so that the square keeps its centroid
-    Row([("n", "VDDC", ["dummy", "XMPTRIM0A", "XMPTRIM0B", "XMPGAIN", "XMPREF", "XMPSENSE", "XMPBIAS", "XMPGAIN",
-                        "XMPTRIM1A", "XMPTRIM1B", "dummy"])], matched=True),
-    Row([("n", "VDDC", ["dummy", "XMPTRIM2A", "XMPTRIM2B", "XMPPUSH", "XMPSENSE", "XMPBIAS", "XMPREF", "XMPPUSH",
-                        "XMPREADYSRC", "dummy", "dummy"])], matched=True),
-    Row([("n", "VDDC", ["dummy", "XMPTIMERA", "XMPTIMERB", "XMPBIAS", "XMPBIAS", "XMPREF", "XMPSENSE", "XMPUPA",
-                        "XMPUPB", "dummy", "dummy"])], matched=True),
+         ("p", "VSS", ["XMNSET", "XMNKEEPE"])], shift=SHIFT, down=True),
+    # Unit fingers of PB in one array, with a Latin square of REF, SENSE and BIAS in the middle three columns. Each
+    # of them has one finger in every row and column, so their centroids agree whatever the row pitch, and rows B
+    # and C hold SENSE and REF in neighbouring columns.
+    Row([("n", "VDDC", ["dummy", "XMPTRIM0A", "XMPTRIM0B", "dummy", "XMPREF", "XMPBIAS", "XMPSENSE", "XMPGAIN",
+                        "XMPGAIN", "dummy", "dummy"])], facing=True),
+    Row([("n", "VDDC", ["dummy", "XMPTRIM2A", "XMPTRIM2B", "XMPPUSH", "XMPSENSE", "XMPREF", "XMPBIAS", "XMPPUSH",
+                        "XMPTRIM1A", "XMPTRIM1B", "dummy"])]),
+    Row([("n", "VDDC", ["dummy", "XMPTIMERA", "XMPTIMERB", "XMPBIAS", "XMPBIAS", "XMPSENSE", "XMPREF", "XMPUPA",
+                        "XMPUPB", "XMPREADYSRC", "dummy"])], shift=1.8, facing=True),
     Row([("cap", None, ["XCTIMER", "XCFREE"])]),
 ]
 COMPARATOR_PORTS = ["VSS", "VDDC", "REF", "EN", "IB", "T0", "T1", "T2", "HOLD", "GATE", "SENSE"]
