@@ -424,10 +424,12 @@ def block(name, plan, parts, ports, lanes=None, quiet=()):
 # The driver and the logic sit below the pair and the PMOS array, so that no logic trunk runs past D, E or G, and
 # every device on D, E and G sits in the pair's row or the array. Facing rows share a channel.
 COMPARATOR = [
-    Row([("p", "VSS", ["XMNOFF", "XMNDRIVE", "XMNGATELOW", "XMNSHPULL", "XMNSH", "XMNSHOFF", "XMNSHINV", "XMNENB",
-                       "XMNBIAS"])]),
-    Row([("n", "VDDC", ["XMPDRIVE", "XMPDRIVEEN", "XMPGATELOW", "XMPSHEN", "XMPSH", "XMPSHINV", "XMPSHBREAK", "XMPENB",
-                        "XMPBIASOFF", "XMPARMINV", "XMPREADY", "XMPREADYOFF", "XMPQ", "XMPHOLD"])], shift=0.6, facing=True),
+    # The gate's driver in its own narrow channel
+    Row([("p", "VSS", ["XMNOFF", "XMNDRIVE", "XMNGATELOW", "XMNSHPULL"])]),
+    Row([("n", "VDDC", ["XMPDRIVE", "XMPDRIVEEN", "XMPGATELOW"])], shift=0.8, facing=True),
+    Row([("p", "VSS", ["XMNSH", "XMNSHOFF", "XMNSHINV", "XMNENB", "XMNBIAS"])]),
+    Row([("n", "VDDC", ["XMPSHEN", "XMPSH", "XMPSHINV", "XMPSHBREAK", "XMPENB", "XMPBIASOFF", "XMPARMINV", "XMPREADY",
+                        "XMPREADYOFF", "XMPQ", "XMPHOLD"])], shift=0.7, facing=True),
     # Capacitor nodes at the left, next to their lanes
     Row([("p", "VSS", ["XMNTIMERRESET", "XMNTIMEOUT", "XMNFREECLEAR", "XMNFREEB", "XMNFREEOK", "XMNUP", "XMNBIASLOW",
                        "XMNARMINV", "XMNQ", "XMNHOLD"])]),
@@ -460,10 +462,11 @@ COMPARATOR_QUIET = ("D", "E", "G", "GATE")
 # GATE1's devices at the left and GATE2's at the right, next to their comparators
 HOLDOFF = [
     Row([("p", "VSS", ["XMNN1", "XMON", "XMAN1", "XMAN2", "XMHN", "XMPASS", "XMNN2"])]),
-    Row([("n", "VDDC", ["XMNP1", "XMOP", "XMAP1", "XMAP2", "XMHP", "XMSET", "XMOFF", "XMD", "XMQ", "XMNP2"])]),
+    Row([("n", "VDDC", ["XMNP1", "XMOP", "XMAP1", "XMAP2", "XMHP", "XMSET", "XMOFF", "XMD", "XMQ", "XMNP2"])], shift=0.85,
+        facing=True),
     # Ramp devices two rows away from the gates
     Row([("p", "VSS", ["XMCLR", "XMCMP"])]),
-    Row([("n", "VDDC", ["XMK1", "XMK2", "XMT"])]),
+    Row([("n", "VDDC", ["XMK1", "XMK2", "XMT"])], shift=1.8, facing=True),
     Row([("cap", None, ["XCT"])]),
 ]
 HOLDOFF_PORTS = ["VSS", "VDDC", "IB", "HOLD", "GATE1", "GATE2"]
@@ -491,13 +494,21 @@ def core():
         "bound_holdoff", HOLDOFF, found["bound_holdoff"]["parts"], HOLDOFF_PORTS)
     parts = found["bound_core"]["parts"]
 
-    # Place the switches beside the PMOS pair in the power stage's outer ring
-    power, pins, x, height = layout.create_cell("bound_power"), [], 1.41, 0.0
+    # Place the switches beside the PMOS pair in the power stage's outer ring, level with its top, so that their
+    # gate stubs to the top channel stay short
+    power, pins, x, drawn = layout.create_cell("bound_power"), [], 1.41, []
     for kind, net, entries in (("p", "VSS", ["XMN1"]), ("n", "VSTORE", ["XMP1", "XMP2"]), ("p", "VSS", ["XMN2"])):
-        found_pins, x, group_top = place_group(power, x, 1.41, kind, net, entries, parts, {entry: 1 for entry in entries}, True)
-        pins += found_pins
-        x, height = x + 2.0, max(height, group_top)
-    pins.append(ring(power, 0.0, 0.0, x - 0.59, height + 1.0, "p", "VSS"))
+        scratch = layout.create_cell("scratch")
+        found_pins, x, group_top = place_group(scratch, x, 0.0, kind, net, entries, parts, {entry: 1 for entry in entries}, True)
+        drawn.append((scratch, found_pins, group_top))
+        x += 2.0
+    height = 1.41 + max(group_top for _, _, group_top in drawn)
+    for scratch, found_pins, group_top in drawn:
+        lift = height - group_top
+        power.insert(db.DCellInstArray(scratch.cell_index(), db.DTrans(0.0, lift))).flatten()
+        layout.delete_cell(scratch.cell_index())
+        pins += [Pin(pin.net, pin.x, snap(pin.y + lift), pin.width, pin.layer) for pin in found_pins]
+    pins.append(ring(power, 0.0, 0.0, x - 0.59, height + 1.1, "p", "VSS"))
     width = 2 * comparator_width + holdoff_width + 6.0
     shift = snap((width - x) / 2)
     top.insert(db.DCellInstArray(power.cell_index(), db.DTrans(shift, 0.0)))
