@@ -23,7 +23,6 @@ TRACK = 0.34
 SPACE = 0.36
 WIDE = 2.1
 PAD = 0.32
-SHIFT = 14.8
 POWER_TRACK = 1.2
 POWER_NETS = {"INP", "INN", "VSTORE", "VSS"}
 layout = db.Layout()
@@ -221,7 +220,7 @@ def place_caps(cell, x, y, entries, parts):
     return pins, x - 2.0, top
 
 
-def channel(cell, bottom, pins, widths, minimum=0, side=None):
+def channel(cell, bottom, pins, widths, side=None):
     """One met3 track per net, and a stub from each pin to its track
 
     Each stub and each trunk costs a crossing for every track that it passes, so a net with more pins and trunks
@@ -263,7 +262,7 @@ def channel(cell, bottom, pins, widths, minimum=0, side=None):
         inset = 0.04 if pin.layer == "m2" else 0.065
         cuts(cell, "via2" if pin.layer == "m2" else "via3", pin.x - half + inset, low + 0.07, pin.x + half - inset, high - 0.07,
              0.2, 0.2)
-    return tracks, max(y - SPACE, bottom + minimum * PITCH)
+    return tracks, y - SPACE
 
 
 def draw_tracks(cell, channels, trunks, ends=None):
@@ -384,7 +383,7 @@ def block(name, plan, parts, ports, lanes=None, quiet=()):
             if facing:
                 # Let two rings of one kind and width share a side, and keep an n-well clear of a p-ring
                 kinds = {group[0] for group in rows[1].groups + (following.groups if following else [])}
-                y = base + drawn[3] - (0.41 if len(kinds) == 1 else -1.5)
+                y = base + drawn[3] + (-0.41 if len(kinds) == 1 else 1.5)
             else:
                 settled, top = placed, base + drawn[3]
         tracks, end = channel(cell, bottom, pins, {}, side=side(index))
@@ -422,7 +421,8 @@ def block(name, plan, parts, ports, lanes=None, quiet=()):
 # Floor plan
 
 # The driver and the logic sit below the pair and the PMOS array, so that no logic trunk runs past D, E or G, and
-# every device on D, E and G sits in the pair's row or the array. Facing rows share a channel.
+# every device on D, E and G sits in the pair's row or the array. Facing rows share a channel, and each is shifted
+# so that no stub from below meets one from above at the same x.
 COMPARATOR = [
     # The gate's driver in its own narrow channel
     Row([("p", "VSS", ["XMNOFF", "XMNDRIVE", "XMNGATELOW", "XMNSHPULL"])]),
@@ -443,7 +443,7 @@ COMPARATOR = [
     Row([("p", "VSS", ["XMNREADYSTARVE", "XMNTRIM2", "XMNSTARVE", "XMNGLOWSTARVE", "XMNFREESTARVE", "dummy", "XMNREF",
                        "XMNSENSE", "XMNSENSE", "XMNREF", "dummy", "XMNCLAMP", "XMNTRIM0", "XMNTRIM1", "XMNGAIN"]),
          ("n", "VDDC", ["XMPPUSHREADY", "XMPPUSHQ", "XMPSET", "XMPKEEPE"]),
-         ("p", "VSS", ["XMNSET", "XMNKEEPE"])], shift=SHIFT, down=True),
+         ("p", "VSS", ["XMNSET", "XMNKEEPE"])], shift=14.8, down=True),
     # Unit fingers of PB in one array, with a Latin square of REF, SENSE and BIAS in the middle three columns. Each
     # of them has one finger in every row and column, so their centroids agree whatever the row pitch, and rows B
     # and C hold SENSE and REF in neighbouring columns.
@@ -471,7 +471,8 @@ HOLDOFF = [
 ]
 HOLDOFF_PORTS = ["VSS", "VDDC", "IB", "HOLD", "GATE1", "GATE2"]
 
-# Top channel, bottom up: the power path nearest the power stage, the gates nearest the comparators
+# Top channel nets. The channel orders them by their stubs, with the power path nearest the power stage, and this
+# order breaks ties.
 TOP_TRACKS = ["VSS", "INP", "INN", "VSTORE", "IB1", "IB2", "IB3", "TRIM_T0", "TRIM_T1", "TRIM_T2", "HOLD", "COMP_EN",
               "VDDC", "GATE1", "GATE2"]
 
