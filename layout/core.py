@@ -456,7 +456,7 @@ COMPARATOR = [
     Row([("cap", None, ["XCTIMER", "XCFREE"])]),
 ]
 COMPARATOR_PORTS = ["VSS", "VDDC", "REF", "EN", "IB", "T0", "T1", "T2", "HOLD", "GATE", "SENSE"]
-COMPARATOR_LANES = {"CT": 0.4, "FREE": 1.1}
+COMPARATOR_LANES = {"CT": 0.4, "FREE": 2.4}
 COMPARATOR_QUIET = ("D", "E", "G", "GATE")
 
 # GATE1's devices at the left and GATE2's at the right, next to their comparators
