@@ -232,6 +232,35 @@ Wider spacing between tracks did not lower the coupling.
    Going from 0.36 um to 0.66 um between tracks, and from 0.7 um to 1.4 um between trunks, left each node's wiring
    about the same, because the taller channels lengthened the parallel met2 stubs. The change was not kept.
 
+Only shorter wiring lowered the comparator's node capacitance.
+   Magic gives about 0.08 fF/um for a lone met3 or met4 line, 0.15 fF/um for a met4 trunk over a channel and
+   0.20 fF/um for a met3 track between two neighbours. A trunk pitch of 1.4 um alone took D only from 33.5 fF to
+   30.2 fF. Moving the logic below the pair and the array, letting rows share channels and keeping every device on
+   D, E and G in the pair's row or the array brought D, E and G to 18.0, 9.8 and 23.0 fF, and G no longer couples to
+   SH (13.6 fF before).
+
+Two facing rows shorted VDDC to VSS.
+   In a shared channel, a stub rising from the lower row and one falling from the upper row met at the same x. The
+   track order now puts the lower stub's net below, the script stops where that is impossible, and each facing row
+   has a fixed shift that avoids such meetings.
+
+Stubs sent down from the pair row missed their vias.
+   A pin's y is the lower edge of its pad, so a stub from above ended 0.085 um short of the via. Pins sent down now
+   carry the pad's upper edge.
+
+Abutted array rings failed nsdm.1.
+   Two n-tap rings 0.3 um apart left 0.05 um between their implants. Rows A and B now share one ring side.
+
+Stubs of one net 0.02 um apart failed m2.2 and via2.2.
+   Pins of the same net from the two facing rows landed side by side. The script now stops on such a pair, and the
+   shifts of the facing rows avoid it.
+
+Raising the switches in the power stage failed psdm.1.
+   Their p-rings ended 0.59 um below the outer ring, 0.34 um between implants. The outer ring is 0.1 um taller.
+
+Side-by-side lanes coupled CT and FREE by 11.7 fF.
+   The two lanes ran 90 um at 0.7 um pitch. FREE's lane now sits 2 um from CT's, and the coupling is 6.4 fF.
+
 The early stress could not reach the sense devices of an extracted core.
    The efficiency bench shifted the sense devices by name, and the extraction renumbers them, so every stress run
    stopped with "no such device". The bench now finds them in the extracted netlist by their nets (the comparator's D
