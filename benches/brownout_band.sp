@@ -27,7 +27,7 @@ rtrim0 0 TRIM0 1k
 xtop INP INN VSTORE_PIN VDDC_PIN 0 EN TRIM1 TRIM0 PGOOD bound_top
 
 .save v(VSTORE) i(vpower) v(INP) v(INN) v(xtop.xcore.GATE1) v(xtop.xcore.GATE2) v(PGOOD) v(xtop.COMP_EN)
-.tran 2u 25m 0 10u
+.tran 2u 25m 0 2u
 
 .control
 set num_threads=1

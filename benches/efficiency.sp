@@ -30,7 +30,7 @@ vearly early 0 {early}
 rearly early 0 1meg
 
 .save v(INP) v(INN) v(VSTORE) i(lcoil) i(vstore) v(xtop.xcore.GATE1) v(xtop.xcore.GATE2) v(early)
-.tran 2u 15m 0 10u
+.tran 2u 15m 0 2u
 
 .control
 set num_threads=1

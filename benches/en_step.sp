@@ -38,7 +38,7 @@ rtrim0_ref 0 TRIM0_REF 1k
 xref INP_REF INN_REF VSTORE_REF VSTORE_REF 0 EN_REF TRIM1_REF TRIM0_REF PGOOD_REF bound_top
 
 .save v(VSTORE) v(VSTORE_REF) v(xtop.xcore.GATE1) v(xtop.xcore.GATE2)
-.tran 10u 16.5m 0 10u
+.tran 10u 16.5m 0 2u
 
 .control
 set num_threads=1

@@ -42,13 +42,13 @@ the design carries and the run that covers it. Where that run does not exist yet
      - Switch gates held at VSS while unpowered, so that the channels conduct at about Vth. Rising threshold near
        0.85 V, reference that starts from 0.8 V, comparators allowed to run starved below 1.1 V.
      - Row ``cold_start_weak`` (PGOOD within 40 ms from 1.4 V peak) at every corner, and the lowest starting amplitude
-       at each corner in ``doc/crossings.rst`` (1.35 V peak at tt, ff_hot and sf_hot, 1.4 V at ss_cold and fs_cold).
+       at each corner in Crossings, section Cold start from a weak source (1.35 V peak at tt, ff_hot and sf_hot, 1.4 V at ss_cold and fs_cold).
    * - R4
      - A 5 mV systematic offset plus three sigma of 5 mV sits exactly on the 20 mV limit, and a sigma from 30 samples
        scatters by about 13 %.
      - Blocks the offset row
      - Sigma of at most 3.5 mV and a systematic offset of at most 3 mV, as constraints of the geometric program.
-     - Row ``offset``, and 300 samples outside CI in ``doc/crossings.rst`` (sigma 3.51 mV, -9.39 mV to 11.68 mV).
+     - Row ``offset``, and 300 samples outside CI in Crossings, section Offset over 300 samples (sigma 3.51 mV, -9.39 mV to 11.68 mV).
    * - R5
      - An offset bench that feeds the drain through 2 kOhm reads the switch's rising Ron as offset, 2.6 times the
        true threshold.
@@ -79,7 +79,7 @@ the design carries and the run that covers it. Where that run does not exist yet
      - At ss, 0 C and 1.1 V the reference's PMOS diode, NMOS and resistor drop leave 20 mV of headroom.
      - Costs margin
      - pfet_01v8_lvt mirrors or a wide PMOS diode, K = 4, the stack within 0.95 V at ss, 0 C.
-     - Rows ``reference_settling`` and ``reference_startup`` at ss_cold, and a run at 1.05 V in ``doc/crossings.rst``
+     - Rows ``reference_settling`` and ``reference_startup`` at ss_cold, and a run at 1.05 V in Crossings, section Power-on detector and reference
        (7.00 nA, settled in 0.035 ms).
    * - R10
      - A configuration of kind analog cannot include the locked limits of kind models.
@@ -137,4 +137,4 @@ the design carries and the run that covers it. Where that run does not exist yet
      - Costs margin
      - None needed. The peak at ff_hot is 1.83 V across MP at VSTORE 1.7 V, and at VSTORE 1.8 V no switch conducts,
        within the 1.95 V for which the kit's models are valid.
-     - The peak table in ``doc/crossings.rst``.
+     - The peak table in Crossings, section Peak device voltages.

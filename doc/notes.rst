@@ -296,10 +296,15 @@ The benches counted a falling gate twice.
 CI took 45 minutes and 273 CPU-minutes.
    The 74 efficiency runs on the extracted core took about 2 minutes each, and the brown-out, enable-step and weak cold
    start benches another 80 CPU-minutes. The efficiency bench now simulates three input cycles instead of four, the
-   first still left to settle, and the efficiency, enable-step and band benches let the solver take steps of up to 10 us
-   instead of 2 us. The edges still get short steps from the solver's error control. At tt the efficiency moved from
-   97.346 % to 97.348 % and a run took 67 s instead of 110 s. The dip bench keeps its 2 us steps, because it ends the
-   dip at the first time point below 0.5 V, and 10 us steps moved its lowest VSTORE by up to 45 mV.
+   first still left to settle. At tt the efficiency moved from 97.346 % to 97.348 %.
+
+Steps of 10 us let the solver turn a comparator on at the end of a hold-off.
+   Allowing 10 us steps in the efficiency, enable-step and band benches cut their time by a third, but on the redrawn
+   core 3 of the 60 mismatch samples at trim 11 and the enable step at ff_hot counted a second turn-on. In sample 3 the
+   solver took one 1 us step across the fall of HOLD, and at its end QB was low, the gate high and the keep stack
+   holding, while FREEOK and E were both low, so that no device could have pulled QB down. The same case with 2 us
+   steps counts one turn-on, and so does the hold-off fault at ff_hot, which the 10 us steps had seemed to catch. The
+   benches are back at 2 us steps.
 
 The sizing bench read 23 % too much idle current through the core.
    Its ideal 10 nA sinks pulled the idle hold-off's bias input below VSS, which opened the hold-off's pass device and

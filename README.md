@@ -56,12 +56,14 @@ schematics with junction areas and estimated wire loads.
 
 ![Layout of bound_core](doc/bound_core_layout.png)
 
-The core measures 173.3 um by 191.3 um. Devices sit in rows inside their own tap rings, every terminal rises on a met2
-stub to a met3 channel above its row with one track for each net, and nets that leave a row ride on met4 trunks. Each
-comparator's input pair is drawn as dummy, REF, SENSE, SENSE, REF, dummy, and its 25 PMOS unit fingers sit in one array
-whose middle three columns are a Latin square of REF, SENSE and the bias diode. The comparator is drawn once and placed
-twice, mirrored, with the hold-off between the copies. The power stage sits below in its own ring, with the PMOS pair in
-an n-well on VSTORE. `signoff/bound_core.toml` checks the drawn core alone: both DRC decks, LVS, and the turn-off
+The core measures 184.6 um by 170.0 um. Devices sit in rows inside their own tap rings, every terminal rises on a met2
+stub to a met3 channel with one track for each net, and nets that leave a row ride on met4 trunks. Two rows that face
+each other share one channel. In each comparator the gate driver and the logic sit at the bottom, then the input pair's
+row, drawn as dummy, REF, SENSE, SENSE, REF, dummy between the starve devices that copy it, and on top the 25 PMOS unit
+fingers in one array whose middle three columns are a Latin square of REF, SENSE and the bias diode. Every device on the
+comparator's drain, gain and common-gate nodes therefore sits in the pair's row or the array, which keeps those nodes
+short. The comparator is drawn once and placed twice, mirrored, with the hold-off between the copies. The power stage
+sits below in its own ring, with the PMOS pair in an n-well on VSTORE. `signoff/bound_core.toml` checks the drawn core alone: both DRC decks, LVS, and the turn-off
 threshold of comparator 2 (row core_offset).
 
 ## Results
@@ -140,7 +142,7 @@ everything that failed is listed in `signoff/pending`.
 | `make sim` | The whole circuit at tt in about two minutes: the nominal efficiency runs (1.8 V peak into 1.1 V and 1.5 V, with delivered power and turn-ons per cycle) and the cold start. `CORNER=ss_cold` picks another corner |
 | `make all` | Rebuilds the comparator sizes from the committed sweep, which the sign-off compares with the committed file, and draws the core into build/layout/bound_core.gds |
 | `make layout` | Draws the core alone, with $PYTHON_EXE (a Python with the klayout module) |
-| `make crossings` | Runs the block benches at the crossings of the specification's ranges, outside CI (doc/crossings.rst) |
+| `make crossings` | Runs the block benches at the crossings of the specification's ranges, outside CI, recorded in the document Crossings |
 | `make sweeps` | Re-runs the device sweeps behind the geometric program |
 | `make sizing` | Re-runs the geometric program into sizing/comparator_sizes.json |
 | `signoff sim signoff/bound.toml BENCH --corner tt --samples 0` | One bench at one corner while you design |
@@ -149,9 +151,9 @@ CI runs `.ci/run`, which installs the Python packages, runs `make all` and `make
 
 ## Documents
 
-The comparator's sizing is described in sizing/README.md. The design review of the plan, with the run that covers each
-finding, is in doc/design_review.rst, and the failures met in simulation, with their causes and fixes, are in
-doc/notes.rst. The runs at the crossings of the specification's ranges, the cold starts from weak sources and the peak
-device voltages are in doc/crossings.rst. The method follows M. Hershenson, "CMOS analog circuit design via geometric programming" (sections III-A
+The comparator's sizing is described in Comparator sizing, in the sizing folder. The documents in doc/ are Design review
+(the review of the plan, with the run that covers each finding), Design notes (the failures met, with their causes and
+fixes) and Crossings (the runs at the crossings of the specification's ranges, the cold starts from weak sources and the
+peak device voltages). The method follows M. Hershenson, "CMOS analog circuit design via geometric programming" (sections III-A
 and III-B), and T. Mukherjee, L. R. Carley and R. A. Rutenbar, "Efficient handling of operating range and manufacturing
 line variations in analog cell synthesis" (section VI, offset under intrachip variation).

@@ -35,20 +35,38 @@ The delay of each edge is held to 8 us so that the model's error stays inside th
 | Figure | Program | Schematic | Extracted core |
 |---|---|---|---|
 | Idle current, IB included | 22.6 nA | 23.3 nA | 23.3 nA |
-| Turn-on delay | 3.10 us | 2.48 us | 12.1 us |
-| Turn-off delay | 7.93 us | 5.75 us | 20.6 us |
+| Turn-on delay | 3.10 us | 2.48 us | 6.58 us |
+| Turn-off delay | 7.93 us | 5.75 us | 14.62 us |
 | Offset sigma | 3.47 mV | 3.51 mV (300 samples of the offset bench) | |
 
 The simulated delays and currents come from `signoff sim signoff/bound.toml sizing --corner tt --samples 0`, with
-`--schematic` for the schematic column, on commit 59c7fa4. The schematic carries no estimated wire
-loads since the core was drawn.
+`--schematic` for the schematic column. The schematic column is from commit 59c7fa4 and the extracted column from
+commit e86c9da. The schematic carries no estimated wire loads since the core was drawn.
 
 ## Limits
 
 The fits hold at tt alone. At the other corners the bench still runs, and its errors then only show how far the corners
 move the comparator. The logic threshold of the on-state gate is taken as VDDC/2 on both edges.
 
-The drawn core misses the delay row. Its wiring puts 33 fF on D, 37 fF on E and 29 fF on the switch gate, against the
-program's estimates of 2 fF, 2 fF and 5 fF, so both edges take three to four times the predicted delay. With the
-extracted capacitances in place of the estimates the program finds no sizing that meets its 8 us delay limits, so the
-comparator's layout has to shorten those three nets before the sizes can be renewed.
+## Delay on the drawn core
+
+The drawn core misses the delay row (at most 15 %), because the wiring of the comparator is far above the program's
+estimates of 2 fF on D, 2 fF on E and 5 fF on the switch gate. These attempts are recorded.
+
+| Attempt | Commit | D, E, GATE wiring | Turn-on, turn-off | Delay error |
+|---|---|---|---|---|
+| Program rerun with the extracted wiring in place of the estimates | 78dd73a | 33.5, 37.0, 29.3 fF | 12.1 us, 20.6 us | 291 %, and the program finds no sizing within its 8 us delay limits |
+| Comparator floor plan redrawn so that every device on D, E and G sits in the pair's row or the PMOS array, with shared channels | e86c9da | 18.0, 9.8, 20.9 fF | 6.58 us, 14.62 us | 112 % |
+
+The second attempt also shows where the model stands. With the extracted wiring in place of the estimates, and with
+the fits taken at the drain voltages that the devices see during a turn-off (0.3 V on the NMOS pair and 1.1 V across
+the PMOS sources, against 0.5 V in the committed sweep), the model gives 6.79 us and 16.35 us for the drawn sizes,
+within 3.1 % and 10.6 % of the extraction. With the committed fits it gives 6.76 us and 18.24 us. Those figures were
+computed with a copy of `sizing/sweep.py` whose drain voltages were changed, outside the repository. With the new fits
+and the extracted wiring the program finds no sizing with whole PMOS fingers at 18 fF on D. At 14 fF it picks 17.5 nA
+in the pair with seven PMOS fingers in each source, which the 3 x 3 Latin square of the present array cannot hold. With
+the delay limit at 9 us, which an error of about 11 % would still keep inside the budget of 10 us, it finds sizings up
+to 22 fF on D, with 20 nA in the pair and eight PMOS fingers a source. The next attempt is therefore to take the fits
+at the operating drain voltages, resize for the drawn wiring, and give the PMOS array a common-centroid plan for eight
+fingers a source. Because the pair current sets the starve devices that time READY, FREE and the gate's fall, a resize
+needs every corner run again before it lands.
