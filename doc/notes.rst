@@ -261,6 +261,14 @@ Raising the switches in the power stage failed psdm.1.
 Side-by-side lanes coupled CT and FREE by 11.7 fF.
    The two lanes ran 90 um at 0.7 um pitch. FREE's lane now sits 2 um from CT's, and the coupling is 6.4 fF.
 
+Moving the set stack's E device away from its neighbours turned a comparator on at the end of a hold-off.
+   The redrawn floor plan put XMNSET, whose gate is E, in the pair's row, while XMNSETFREE and XMNSETHOLD stayed in
+   the logic row. NFREE and NSET, the stack's inner nodes, then ran the height of the cell side by side, at 14.4 fF
+   and 12.9 fF with 6.2 fF between them. When HOLD fell at the end of a hold-off, HB pulled NSET to VSS and the
+   coupling kicked NFREE below VSS, so XMNSETFREE conducted with FREEOK at 0 V and drew enough charge from QB to
+   start a turn-on, which the keep stack then held. With 2 us steps this happened in 6 of the 60 mismatch samples and
+   in the enable step at tt. XMNSETFREE and XMNSETHOLD now sit beside XMNSET, and NFREE and NSET carry 1.6 fF each.
+
 The early stress could not reach the sense devices of an extracted core.
    The efficiency bench shifted the sense devices by name, and the extraction renumbers them, so every stress run
    stopped with "no such device". The bench now finds them in the extracted netlist by their nets (the comparator's D
@@ -298,13 +306,12 @@ CI took 45 minutes and 273 CPU-minutes.
    start benches another 80 CPU-minutes. The efficiency bench now simulates three input cycles instead of four, the
    first still left to settle. At tt the efficiency moved from 97.346 % to 97.348 %.
 
-Steps of 10 us let the solver turn a comparator on at the end of a hold-off.
-   Allowing 10 us steps in the efficiency, enable-step and band benches cut their time by a third, but on the redrawn
-   core 3 of the 60 mismatch samples at trim 11 and the enable step at ff_hot counted a second turn-on. In sample 3 the
-   solver took one 1 us step across the fall of HOLD, and at its end QB was low, the gate high and the keep stack
-   holding, while FREEOK and E were both low, so that no device could have pulled QB down. The same case with 2 us
-   steps counts one turn-on, and so does the hold-off fault at ff_hot, which the 10 us steps had seemed to catch. The
-   benches are back at 2 us steps.
+Steps of 10 us changed which runs turned a comparator on again.
+   Allowing 10 us steps in the efficiency, enable-step and band benches cut their time by a third. On the redrawn core,
+   3 of the 60 mismatch samples at trim 11 and the enable step at ff_hot then counted a second turn-on, at the end of a
+   hold-off, and sample 3 counted one turn-on when rerun with 2 us steps. The cause was the layout (below), but the
+   step size moved the result of such a marginal case, so the benches are back at the 2 us steps with which every row
+   had been run before.
 
 The sizing bench read 23 % too much idle current through the core.
    Its ideal 10 nA sinks pulled the idle hold-off's bias input below VSS, which opened the hold-off's pass device and

@@ -436,14 +436,14 @@ COMPARATOR = [
     Row([("n", "VDDC", ["XMPTIMERON", "XMPTIMEOUT", "XMPFREESET", "XMPFREEEN", "XMPFREEB", "XMPFREEOK", "XMPBIASLOW",
                         "XMPSETB1", "XMPSETB2", "XMPSETB3", "XMPSETHOLD", "XMPSETREADY", "XMPSETFREE", "XMPKEEP",
                         "XMPKEEPARM", "XMPKEEPT", "XMPENABLE"])], shift=0.75, facing=True),
-    Row([("p", "VSS", ["XMNSETB1", "XMNSETB2", "XMNSETB3", "XMNREADY", "XMNSETFREE", "XMNSETHOLD", "XMNSETREADY",
+    Row([("p", "VSS", ["XMNSETB1", "XMNSETB2", "XMNSETB3", "XMNREADY", "XMNSETREADY",
                        "XMNKEEP", "XMNKEEPARM", "XMNKEEPT", "XMNENABLE"])]),
     # The starve devices are copies of the pair device and flank it, so G stays in this row and the array. E's
     # set and keep devices sit beside the gain device. Nets that no row above uses go to the channel below.
     Row([("p", "VSS", ["XMNREADYSTARVE", "XMNTRIM2", "XMNSTARVE", "XMNGLOWSTARVE", "XMNFREESTARVE", "dummy", "XMNREF",
                        "XMNSENSE", "XMNSENSE", "XMNREF", "dummy", "XMNCLAMP", "XMNTRIM0", "XMNTRIM1", "XMNGAIN"]),
          ("n", "VDDC", ["XMPPUSHREADY", "XMPPUSHQ", "XMPSET", "XMPKEEPE"]),
-         ("p", "VSS", ["XMNSET", "XMNKEEPE"])], shift=14.8, down=True),
+         ("p", "VSS", ["XMNSETFREE", "XMNSET", "XMNSETHOLD", "XMNKEEPE"])], shift=14.8, down=True),
     # Unit fingers of PB in one array, with a Latin square of REF, SENSE and BIAS in the middle three columns. Each
     # of them has one finger in every row and column, so their centroids agree whatever the row pitch, and rows B
     # and C hold SENSE and REF in neighbouring columns.
