@@ -235,31 +235,32 @@ Wider spacing between tracks did not lower the coupling.
 Only shorter wiring lowered the comparator's node capacitance.
    Magic gives about 0.08 fF/um for a lone met3 or met4 line, 0.15 fF/um for a met4 trunk over a channel and
    0.20 fF/um for a met3 track between two neighbours. A trunk pitch of 1.4 um alone took D only from 33.5 fF to
-   30.2 fF. Moving the logic below the pair and the array, letting rows share channels and keeping every device on
-   D, E and G in the pair's row or the array brought D, E and G to 18.0, 9.8 and 23.0 fF, and G no longer couples to
-   SH (13.6 fF before).
+   30.2 fF. A redrawn floor plan, which moved the logic below the pair and the array, let rows share channels and kept
+   every device on D, E and G in the pair's row or the array, brought D, E and G to 18.0, 9.8 and 23.0 fF, and G no
+   longer coupled to SH (13.6 fF before). The notes below were met while drawing it. It was not kept, for the reasons
+   in the last two.
 
 Two facing rows shorted VDDC to VSS.
    In a shared channel, a stub rising from the lower row and one falling from the upper row met at the same x. The
-   track order now puts the lower stub's net below, the script stops where that is impossible, and each facing row
-   has a fixed shift that avoids such meetings.
+   track order was made to put the lower stub's net below, with a stop where that is impossible, and each facing row
+   got a fixed shift that avoids such meetings.
 
 Stubs sent down from the pair row missed their vias.
-   A pin's y is the lower edge of its pad, so a stub from above ended 0.085 um short of the via. Pins sent down now
-   carry the pad's upper edge.
+   A pin's y is the lower edge of its pad, so a stub from above ended 0.085 um short of the via. Pins sent down were
+   given the pad's upper edge.
 
 Abutted array rings failed nsdm.1.
-   Two n-tap rings 0.3 um apart left 0.05 um between their implants. Rows A and B now share one ring side.
+   Two n-tap rings 0.3 um apart left 0.05 um between their implants. The two rows were made to share one ring side.
 
 Stubs of one net 0.02 um apart failed m2.2 and via2.2.
-   Pins of the same net from the two facing rows landed side by side. The script now stops on such a pair, and the
+   Pins of the same net from two facing rows landed side by side. The script was made to stop on such a pair, and the
    shifts of the facing rows avoid it.
 
 Raising the switches in the power stage failed psdm.1.
-   Their p-rings ended 0.59 um below the outer ring, 0.34 um between implants. The outer ring is 0.1 um taller.
+   Their p-rings ended 0.59 um below the outer ring, 0.34 um between implants. The outer ring was made 0.1 um taller.
 
 Side-by-side lanes coupled CT and FREE by 11.7 fF.
-   The two lanes ran 90 um at 0.7 um pitch. FREE's lane now sits 2 um from CT's, and the coupling is 6.4 fF.
+   The two lanes ran 90 um at 0.7 um pitch. With FREE's lane 2 um from CT's, the coupling was 6.4 fF.
 
 Moving the set stack's E device away from its neighbours turned a comparator on at the end of a hold-off.
    The redrawn floor plan put XMNSET, whose gate is E, in the pair's row, while XMNSETFREE and XMNSETHOLD stayed in
@@ -267,7 +268,13 @@ Moving the set stack's E device away from its neighbours turned a comparator on 
    and 12.9 fF with 6.2 fF between them. When HOLD fell at the end of a hold-off, HB pulled NSET to VSS and the
    coupling kicked NFREE below VSS, so XMNSETFREE conducted with FREEOK at 0 V and drew enough charge from QB to
    start a turn-on, which the keep stack then held. With 2 us steps this happened in 6 of the 60 mismatch samples and
-   in the enable step at tt. XMNSETFREE and XMNSETHOLD now sit beside XMNSET, and NFREE and NSET carry 1.6 fF each.
+   in the enable step at tt. Moving XMNSETFREE and XMNSETHOLD beside XMNSET brought NFREE and NSET to 1.6 fF each.
+
+Gathering the set stack beside E slowed QB, and the band bench counted overlaps.
+   With XMNSETFREE, XMNSET and XMNSETHOLD in the pair's row, QB ran the height of the cell at 50.9 fF against 36 fF
+   before. Every mismatch sample and the enable step then counted one turn-on, but at ss_cold with VSTORE held at
+   1.05 V the band bench found a gate still above half of VSTORE when its drain rose, 8 times in four cycles. The
+   redrawn floor plan was therefore not kept, and the core is drawn with the first floor plan again.
 
 The early stress could not reach the sense devices of an extracted core.
    The efficiency bench shifted the sense devices by name, and the extraction renumbers them, so every stress run
@@ -299,7 +306,7 @@ The benches counted a falling gate twice.
    capacitance lifts it back to 0.76 V for 0.3 us until the drain-high break pulls it down. QB and Q of that comparator
    do not move, so the comparator never turned on again, but the count crossed half of VSTORE twice. The efficiency,
    enable-step and dip benches now count a gate once it rises above half of VSTORE and again only after it has fallen
-   below a quarter. All 60 samples then read one turn-on per cycle.
+   below a quarter. All 60 samples then read one turn-on per cycle, in a run with 10 us steps on commit 0b6cd5b.
 
 CI took 45 minutes and 273 CPU-minutes.
    The 74 efficiency runs on the extracted core took about 2 minutes each, and the brown-out, enable-step and weak cold

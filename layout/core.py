@@ -1,6 +1,5 @@
 # BOUND core layout
 
-import collections
 import pathlib
 import sys
 
@@ -21,8 +20,6 @@ GRID = 0.005
 PITCH = 0.7
 TRACK = 0.34
 SPACE = 0.36
-WIDE = 2.1
-PAD = 0.32
 POWER_TRACK = 1.2
 POWER_NETS = {"INP", "INN", "VSTORE", "VSS"}
 layout = db.Layout()
@@ -220,38 +217,14 @@ def place_caps(cell, x, y, entries, parts):
     return pins, x - 2.0, top
 
 
-def channel(cell, bottom, pins, widths, side=None):
-    """One met3 track per net, and a stub from each pin to its track
-
-    Each stub and each trunk costs a crossing for every track that it passes, so a net with more pins and trunks
-    below than above takes a low track. Ties keep the order of first use.
-    """
-    side = side or (lambda net: (0, 0))
-    weight = {}
-    for pin in pins:
-        weight[pin.net] = weight.get(pin.net, 0) + (1 if pin.y < bottom else -1)
-    order = sorted(weight, key=lambda net: -(weight[net] + side(net)[0] - side(net)[1]))
-
-    # Where a stub from below and one from above share an x, the lower one must end first
-    lower = {net: set() for net in order}
-    for up in pins:
-        for down in pins:
-            if up.y < bottom <= down.y and abs(up.x - down.x) < (up.width + down.width) / 2 + 0.14:
-                if up.net == down.net:
-                    sys.exit(f"channel at {bottom:.2f}: two stubs of {up.net} at {up.x:.2f} and {down.x:.2f}")
-                lower[down.net].add(up.net)
-    nets = []
-    while order:
-        ready = [net for net in order if not lower[net] - set(nets)]
-        if not ready:
-            sys.exit(f"channel at {bottom:.2f}: stubs of {', '.join(order)} cross")
-        nets.append(ready[0])
-        order.remove(ready[0])
+def channel(cell, bottom, pins, widths, minimum=0):
+    """One met3 track per net, in order of first use, and a stub from each pin to its track"""
     tracks, y = {}, bottom
-    for net in nets:
-        width = widths.get(net, TRACK)
-        tracks[net] = (y, y + width)
-        y += width + SPACE
+    for pin in pins:
+        if pin.net not in tracks:
+            width = widths.get(pin.net, TRACK)
+            tracks[pin.net] = (y, y + width)
+            y += width + SPACE
     for pin in pins:
         low, high = tracks[pin.net]
         half = pin.width / 2
@@ -262,7 +235,7 @@ def channel(cell, bottom, pins, widths, side=None):
         inset = 0.04 if pin.layer == "m2" else 0.065
         cuts(cell, "via2" if pin.layer == "m2" else "via3", pin.x - half + inset, low + 0.07, pin.x + half - inset, high - 0.07,
              0.2, 0.2)
-    return tracks, y - SPACE
+    return tracks, max(y - SPACE, bottom + minimum * PITCH)
 
 
 def draw_tracks(cell, channels, trunks, ends=None):
@@ -282,134 +255,45 @@ def draw_tracks(cell, channels, trunks, ends=None):
                 rect(cell, "via3", x - 0.1, (low + high) / 2 - 0.1, x + 0.1, (low + high) / 2 + 0.1)
 
 
-Row = collections.namedtuple("Row", "groups shift facing down", defaults=(0.0, False, False))
-
-
-def row_nets(row, parts):
-    """Nets that a row brings to its channel"""
-    nets = set()
-    for kind, net, entries in row.groups:
-        if kind != "cap":
-            nets.add(net)
-        for entry in entries:
-            if entry != "dummy":
-                nets.update(parts[entry][0][:3] if kind != "cap" else parts[entry][0])
-    return nets
-
-
-def place_row(cell, row, x, y, parts, counts):
-    """Groups of a row left to right, each in its own ring"""
-    pins, top, right, cap_right = [], y, x, None
-    for kind, net, entries in row.groups:
-        if kind == "cap":
-            found, end, group_top = place_caps(cell, x + 1.0, y + 1.5, entries, parts)
-            group_top, cap_right = group_top + 1.5, end
-        else:
-            found, end, group_top = place_group(cell, x, y, kind, net, entries, parts, counts)
-        pins += found
-        x, top, right = end + 2.0, max(top, group_top), end
-    return pins, right, top, cap_right
-
-
-def block(name, plan, parts, ports, lanes=None, quiet=()):
-    """Rows bottom up, each with its channel above, joined by met4 trunks; ports reach the bottom edge
-
-    A facing row is drawn mirrored right above the channel of the row below, and shares it. A net in lanes gets its
-    trunk at the given x, left of every row, and a net in quiet keeps WIDE from the trunks beside it.
-    """
+def block(name, plan, parts, ports):
+    """Rows bottom up, each with its channel above, joined by met4 trunks; ports reach the bottom edge"""
     cell = layout.create_cell(name)
-    lanes = lanes or {}
-    margin = max(lanes.values()) + 0.8 if lanes else 0.0
     counts = {}
-    for row in plan:
-        for _, _, entries in row.groups:
-            for entry in entries:
-                counts[entry] = counts.get(entry, 0) + 1
+    for _, _, entries, _ in plan:
+        for entry in entries:
+            counts[entry] = counts.get(entry, 0) + 1
+    channels, y, right = [], 0.0, 0.0
 
-    # Group the rows by channel, find the nets that a row sends down, and where each net leaves each channel
-    groups = []
-    for row in plan:
-        if row.facing:
-            groups[-1].append(row)
+    # Place each row and its channel
+    for kind, net, entries, minimum in plan:
+        if kind == "cap":
+            pins, end, top = place_caps(cell, 1.0, y + 1.5, entries, parts)
+            top, cap_right = top + 1.5, end
         else:
-            groups.append([row])
-    own = [[row_nets(row, parts) for row in rows] for rows in groups]
-    sent = [set() for _ in groups]
-    for index, rows in enumerate(groups):
-        if rows[0].down:
-            sent[index] = own[index][0] - set().union(*own[index][1:], *(found for later in own[index + 1:] for found in later))
-    nets = [own[index][0] - sent[index] | set().union(*own[index][1:]) | (sent[index + 1] if index + 1 < len(groups) else set())
-            for index in range(len(groups))]
-
-    def side(index):
-        def key(net):
-            below = net in ports or any(net in found for found in nets[:index])
-            above = any(net in found for found in nets[index + 1:])
-            return int(below), int(above)
-        return key
-
-    # Draw a row apart, then set it in place, mirrored if it faces down
-    def draw(row):
-        scratch = layout.create_cell("scratch")
-        pins, end, height, caps = place_row(scratch, row, margin + row.shift, 0.0, parts, counts)
-        return scratch, pins, end, height, caps
-
-    def settle(drawn, y, facing):
-        scratch, pins, end, height, caps = drawn
-        move = db.DTrans(db.DTrans.M0, db.DVector(0, y + height)) if facing else db.DTrans(db.DVector(0, y))
-        cell.insert(db.DCellInstArray(scratch.cell_index(), move)).flatten()
-        layout.delete_cell(scratch.cell_index())
-        return [Pin(pin.net, pin.x, snap(y + height - pin.y if facing else y + pin.y), pin.width, pin.layer) for pin in pins]
-
-    # Place each row and its channel above it. A facing row above the channel joins it, and so do the pins that
-    # a row sends down.
-    channels, y, right, cap_right, settled = [], 0.0, 0.0, None, None
-    for index, rows in enumerate(groups):
-        if settled is None:
-            drawn = draw(rows[0])
-            settled, top = settle(drawn, y, False), y + drawn[3]
-        right, cap_right = max(right, drawn[2]), drawn[4] if drawn[4] is not None else cap_right
-        pins = [pin for pin in settled if pin.net not in sent[index]]
-        bottom, settled, facing = top + 0.5, None, len(rows) > 1
-        following = groups[index + 1][0] if index + 1 < len(groups) else None
-        if facing or following and following.down:
-            drawn = draw(rows[1] if facing else following)
-            base = snap(bottom + len(nets[index]) * PITCH - SPACE + 0.5)
-            placed = settle(drawn, base, facing)
-            # A pin's y is the lower edge of its pad, so a stub from above must reach the pad's upper edge
-            pins += placed if facing else [Pin(pin.net, pin.x, pin.y + PAD, pin.width, pin.layer)
-                                           for pin in placed if pin.net in sent[index + 1]]
-            right = max(right, drawn[2])
-            if facing:
-                # Let two rings of one kind and width share a side, and keep an n-well clear of a p-ring
-                kinds = {group[0] for group in rows[1].groups + (following.groups if following else [])}
-                y = base + drawn[3] + (-0.41 if len(kinds) == 1 else 1.5)
-            else:
-                settled, top = placed, base + drawn[3]
-        tracks, end = channel(cell, bottom, pins, {}, side=side(index))
-        if not facing and settled is None:
-            y = end + 0.5
+            pins, end, top = place_group(cell, 0.0, y, kind, net, entries, parts, counts)
+        tracks, y = channel(cell, top + 0.5, pins, {}, minimum)
         channels.append((pins, tracks))
+        y += 0.5
+        right = max(right, end)
 
-    # Give a trunk to each port and to each net that several channels use, where its tracks need the least length
-    used, ends = {}, {}
+    # Give a trunk to each port and to each net that several channels use, near the middle of its pins
+    used, centre = {}, {}
     for pins, tracks in channels:
         for net in tracks:
             used[net] = used.get(net, 0) + 1
             xs = [pin.x for pin in pins if pin.net == net]
-            ends.setdefault(net, []).extend((min(xs), max(xs)))
+            centre.setdefault(net, []).extend(xs)
     shared = [net for net in used if used[net] > 1 or net in ports]
-    wanted = {net: sorted(ends[net])[len(ends[net]) // 2] for net in shared}
+    wanted = {net: sum(centre[net]) / len(centre[net]) for net in shared}
 
     # Keep the trunks that reach the capacitors' channel clear of their plates
-    for net in channels[-1][1] if cap_right is not None else []:
+    for net in channels[-1][1] if plan[-1][0] == "cap" else []:
         if net in wanted:
             wanted[net] = max(wanted[net], cap_right + 1.0)
-    trunks, x, previous = dict(lanes), max(lanes.values(), default=-1.0), None
-    for net in sorted((net for net in shared if net not in lanes), key=lambda net: wanted[net]):
-        gap = WIDE if net in quiet or previous in quiet else PITCH
-        x = snap(max(wanted[net], x + gap))
-        trunks[net], previous = x, net
+    trunks, x = {}, -1.0
+    for net in sorted(shared, key=lambda net: wanted[net]):
+        x = snap(max(wanted[net], x + PITCH))
+        trunks[net] = x
     draw_tracks(cell, channels, trunks)
     for net, x in trunks.items():
         levels = [(low + high) / 2 for _, tracks in channels for other, (low, high) in tracks.items() if other == net]
@@ -420,61 +304,45 @@ def block(name, plan, parts, ports, lanes=None, quiet=()):
 
 # Floor plan
 
-# The driver and the logic sit below the pair and the PMOS array, so that no logic trunk runs past D, E or G, and
-# every device on D, E and G sits in the pair's row or the array. Facing rows share a channel, and each is shifted
-# so that no stub from below meets one from above at the same x.
 COMPARATOR = [
-    # The gate's driver in its own narrow channel
-    Row([("p", "VSS", ["XMNOFF", "XMNDRIVE", "XMNGATELOW", "XMNSHPULL"])]),
-    Row([("n", "VDDC", ["XMPDRIVE", "XMPDRIVEEN", "XMPGATELOW"])], shift=0.8, facing=True),
-    Row([("p", "VSS", ["XMNSH", "XMNSHOFF", "XMNSHINV", "XMNENB", "XMNBIAS"])]),
-    Row([("n", "VDDC", ["XMPSHEN", "XMPSH", "XMPSHINV", "XMPSHBREAK", "XMPENB", "XMPBIASOFF", "XMPARMINV", "XMPREADY",
-                        "XMPREADYOFF", "XMPQ", "XMPHOLD"])], shift=0.7, facing=True),
-    # Capacitor nodes at the left, next to their lanes
-    Row([("p", "VSS", ["XMNTIMERRESET", "XMNTIMEOUT", "XMNFREECLEAR", "XMNFREEB", "XMNFREEOK", "XMNUP", "XMNBIASLOW",
-                       "XMNARMINV", "XMNQ", "XMNHOLD"])]),
-    Row([("n", "VDDC", ["XMPTIMERON", "XMPTIMEOUT", "XMPFREESET", "XMPFREEEN", "XMPFREEB", "XMPFREEOK", "XMPBIASLOW",
-                        "XMPSETB1", "XMPSETB2", "XMPSETB3", "XMPSETHOLD", "XMPSETREADY", "XMPSETFREE", "XMPKEEP",
-                        "XMPKEEPARM", "XMPKEEPT", "XMPENABLE"])], shift=0.75, facing=True),
-    Row([("p", "VSS", ["XMNSETB1", "XMNSETB2", "XMNSETB3", "XMNREADY", "XMNSETREADY",
-                       "XMNKEEP", "XMNKEEPARM", "XMNKEEPT", "XMNENABLE"])]),
-    # The starve devices are copies of the pair device and flank it, so G stays in this row and the array. E's
-    # set and keep devices sit beside the gain device. Nets that no row above uses go to the channel below.
-    Row([("p", "VSS", ["XMNREADYSTARVE", "XMNTRIM2", "XMNSTARVE", "XMNGLOWSTARVE", "XMNFREESTARVE", "dummy", "XMNREF",
-                       "XMNSENSE", "XMNSENSE", "XMNREF", "dummy", "XMNCLAMP", "XMNTRIM0", "XMNTRIM1", "XMNGAIN"]),
-         ("n", "VDDC", ["XMPPUSHREADY", "XMPPUSHQ", "XMPSET", "XMPKEEPE"]),
-         ("p", "VSS", ["XMNSETFREE", "XMNSET", "XMNSETHOLD", "XMNKEEPE"])], shift=14.8, down=True),
-    # Unit fingers of PB in one array, with a Latin square of REF, SENSE and BIAS in the middle three columns. Each
-    # of them has one finger in every row and column, so their centroids agree whatever the row pitch, and rows B
-    # and C hold SENSE and REF in neighbouring columns.
-    Row([("n", "VDDC", ["dummy", "XMPTRIM0A", "XMPTRIM0B", "dummy", "XMPREF", "XMPBIAS", "XMPSENSE", "XMPGAIN",
-                        "XMPGAIN", "dummy", "dummy"])], facing=True),
-    Row([("n", "VDDC", ["dummy", "XMPTRIM2A", "XMPTRIM2B", "XMPPUSH", "XMPSENSE", "XMPREF", "XMPBIAS", "XMPPUSH",
-                        "XMPTRIM1A", "XMPTRIM1B", "dummy"])]),
-    Row([("n", "VDDC", ["dummy", "XMPTIMERA", "XMPTIMERB", "XMPBIAS", "XMPBIAS", "XMPSENSE", "XMPREF", "XMPUPA",
-                        "XMPUPB", "XMPREADYSRC", "dummy"])], shift=1.8, facing=True),
-    Row([("cap", None, ["XCTIMER", "XCFREE"])]),
+    ("p", "VSS", ["XMNDRIVE", "XMNSTARVE", "XMNSHPULL", "XMNOFF", "XMNGATELOW", "XMNGLOWSTARVE", "XMNSH", "XMNSHOFF", "XMNSHINV",
+                  "XMNENB", "XMNBIAS"], 0),
+    ("n", "VDDC", ["XMPDRIVEEN", "XMPDRIVE", "XMPGATELOW", "XMPSHEN", "XMPSH", "XMPSHINV", "XMPSHBREAK", "XMPENB", "XMPBIASOFF",
+                   "XMPARMINV", "XMPREADY", "XMPREADYOFF", "XMPQ", "XMPHOLD", "XMPPUSHQ", "XMPPUSHREADY"], 0),
+    ("p", "VSS", ["dummy", "XMNREF", "XMNSENSE", "XMNSENSE", "XMNREF", "dummy", "XMNGAIN", "XMNCLAMP", "XMNTRIM0",
+                  "XMNTRIM1", "XMNTRIM2", "XMNARMINV", "XMNREADY", "XMNREADYSTARVE", "XMNQ", "XMNHOLD"], 0),
+    # Unit fingers of PB in one array. The middle three columns are a Latin square of REF, SENSE and BIAS, and the
+    # rows get equal channels so that the square keeps its centroid
+    ("n", "VDDC", ["dummy", "XMPTRIM0A", "XMPTRIM0B", "XMPGAIN", "XMPREF", "XMPSENSE", "XMPBIAS", "XMPGAIN", "XMPTRIM1A",
+                   "XMPTRIM1B", "dummy"], 14),
+    ("n", "VDDC", ["dummy", "XMPTRIM2A", "XMPTRIM2B", "XMPPUSH", "XMPSENSE", "XMPBIAS", "XMPREF", "XMPPUSH",
+                   "XMPREADYSRC", "dummy", "dummy"], 14),
+    ("n", "VDDC", ["dummy", "XMPTIMERA", "XMPTIMERB", "XMPBIAS", "XMPBIAS", "XMPREF", "XMPSENSE", "XMPUPA", "XMPUPB",
+                   "dummy", "dummy"], 14),
+    ("n", "VDDC", ["XMPSET", "XMPSETHOLD", "XMPSETREADY", "XMPSETFREE", "XMPKEEP", "XMPKEEPARM", "XMPKEEPE", "XMPKEEPT",
+                   "XMPENABLE", "XMPSETB1", "XMPSETB2", "XMPSETB3", "XMPBIASLOW", "XMPFREESET", "XMPFREEEN", "XMPFREEB",
+                   "XMPFREEOK", "XMPTIMERON", "XMPTIMEOUT"], 0),
+    ("p", "VSS", ["XMNSETFREE", "XMNSET", "XMNSETHOLD", "XMNSETREADY", "XMNKEEP", "XMNKEEPARM", "XMNKEEPE", "XMNKEEPT",
+                  "XMNENABLE", "XMNSETB1", "XMNSETB2", "XMNSETB3"], 0),
+    ("p", "VSS", ["XMNUP", "XMNBIASLOW", "XMNFREECLEAR", "XMNFREESTARVE", "XMNFREEB", "XMNFREEOK", "XMNTIMERRESET",
+                  "XMNTIMEOUT"], 0),
+    ("cap", None, ["XCTIMER", "XCFREE"], 0),
 ]
 COMPARATOR_PORTS = ["VSS", "VDDC", "REF", "EN", "IB", "T0", "T1", "T2", "HOLD", "GATE", "SENSE"]
-COMPARATOR_LANES = {"CT": 0.4, "FREE": 2.4}
-COMPARATOR_QUIET = ("D", "E", "G", "GATE")
 
-# GATE1's devices at the left and GATE2's at the right, next to their comparators
 HOLDOFF = [
-    Row([("p", "VSS", ["XMNN1", "XMON", "XMAN1", "XMAN2", "XMHN", "XMPASS", "XMNN2"])]),
-    Row([("n", "VDDC", ["XMNP1", "XMOP", "XMAP1", "XMAP2", "XMHP", "XMSET", "XMOFF", "XMD", "XMQ", "XMNP2"])], shift=0.85,
-        facing=True),
+    ("p", "VSS", ["XMNN1", "XMNN2", "XMON", "XMAN1", "XMAN2", "XMHN", "XMPASS"], 0),
+    ("n", "VDDC", ["XMNP1", "XMNP2", "XMOP", "XMAP1", "XMAP2", "XMHP", "XMSET", "XMOFF", "XMD", "XMQ"], 0),
     # Ramp devices two rows away from the gates
-    Row([("p", "VSS", ["XMCLR", "XMCMP"])]),
-    Row([("n", "VDDC", ["XMK1", "XMK2", "XMT"])], shift=1.8, facing=True),
-    Row([("cap", None, ["XCT"])]),
+    ("p", "VSS", ["XMCLR", "XMCMP"], 0),
+    ("n", "VDDC", ["XMK1", "XMK2", "XMT"], 0),
+    ("cap", None, ["XCT"], 0),
 ]
 HOLDOFF_PORTS = ["VSS", "VDDC", "IB", "HOLD", "GATE1", "GATE2"]
 
-# Top channel nets. The channel orders them by their stubs, with the power path nearest the power stage, and this
-# order breaks ties.
-TOP_TRACKS = ["VSS", "INP", "INN", "VSTORE", "IB1", "IB2", "IB3", "TRIM_T0", "TRIM_T1", "TRIM_T2", "HOLD", "COMP_EN",
-              "VDDC", "GATE1", "GATE2"]
+# Top channel, bottom up: the power path nearest the power stage
+TOP_TRACKS = ["VSS", "INP", "INN", "VSTORE", "GATE1", "GATE2", "HOLD", "VDDC", "COMP_EN", "IB1", "IB2", "IB3",
+              "TRIM_T0", "TRIM_T1", "TRIM_T2"]
 
 
 def label(cell, net, low, high, x):
@@ -489,27 +357,18 @@ def core():
     found = subcircuits("bound_core", "bound_comparator", "bound_holdoff")
     top = layout.create_cell("bound_core")
     comparator, comparator_ports, comparator_width = block(
-        "bound_comparator", COMPARATOR, found["bound_comparator"]["parts"], COMPARATOR_PORTS, COMPARATOR_LANES,
-        COMPARATOR_QUIET)
+        "bound_comparator", COMPARATOR, found["bound_comparator"]["parts"], COMPARATOR_PORTS)
     holdoff, holdoff_ports, holdoff_width = block(
         "bound_holdoff", HOLDOFF, found["bound_holdoff"]["parts"], HOLDOFF_PORTS)
     parts = found["bound_core"]["parts"]
 
-    # Place the switches beside the PMOS pair in the power stage's outer ring, level with its top, so that their
-    # gate stubs to the top channel stay short
-    power, pins, x, drawn = layout.create_cell("bound_power"), [], 1.41, []
+    # Place the switches beside the PMOS pair in the power stage's outer ring
+    power, pins, x, height = layout.create_cell("bound_power"), [], 1.41, 0.0
     for kind, net, entries in (("p", "VSS", ["XMN1"]), ("n", "VSTORE", ["XMP1", "XMP2"]), ("p", "VSS", ["XMN2"])):
-        scratch = layout.create_cell("scratch")
-        found_pins, x, group_top = place_group(scratch, x, 0.0, kind, net, entries, parts, {entry: 1 for entry in entries}, True)
-        drawn.append((scratch, found_pins, group_top))
-        x += 2.0
-    height = 1.41 + max(group_top for _, _, group_top in drawn)
-    for scratch, found_pins, group_top in drawn:
-        lift = height - group_top
-        power.insert(db.DCellInstArray(scratch.cell_index(), db.DTrans(0.0, lift))).flatten()
-        layout.delete_cell(scratch.cell_index())
-        pins += [Pin(pin.net, pin.x, snap(pin.y + lift), pin.width, pin.layer) for pin in found_pins]
-    pins.append(ring(power, 0.0, 0.0, x - 0.59, height + 1.1, "p", "VSS"))
+        found_pins, x, group_top = place_group(power, x, 1.41, kind, net, entries, parts, {entry: 1 for entry in entries}, True)
+        pins += found_pins
+        x, height = x + 2.0, max(height, group_top)
+    pins.append(ring(power, 0.0, 0.0, x - 0.59, height + 1.0, "p", "VSS"))
     width = 2 * comparator_width + holdoff_width + 6.0
     shift = snap((width - x) / 2)
     top.insert(db.DCellInstArray(power.cell_index(), db.DTrans(shift, 0.0)))

@@ -56,14 +56,12 @@ schematics with junction areas and estimated wire loads.
 
 ![Layout of bound_core](doc/bound_core_layout.png)
 
-The core measures 184.6 um by 170.0 um. Devices sit in rows inside their own tap rings, every terminal rises on a met2
-stub to a met3 channel with one track for each net, and nets that leave a row ride on met4 trunks. Two rows that face
-each other share one channel. In each comparator the gate driver and the logic sit at the bottom, then the input pair's
-row, drawn as dummy, REF, SENSE, SENSE, REF, dummy between the starve devices that copy it, and on top the 25 PMOS unit
-fingers in one array whose middle three columns are a Latin square of REF, SENSE and the bias diode. Every device on the
-comparator's drain, gain and common-gate nodes therefore sits in the pair's row or the array, which keeps those nodes
-short. The comparator is drawn once and placed twice, mirrored, with the hold-off between the copies. The power stage
-sits below in its own ring, with the PMOS pair in an n-well on VSTORE. `signoff/bound_core.toml` checks the drawn core alone: both DRC decks, LVS, and the turn-off
+The core measures 173.3 um by 194.6 um. Devices sit in rows inside their own tap rings, every terminal rises on a met2
+stub to a met3 channel above its row with one track for each net, and nets that leave a row ride on met4 trunks. Each
+comparator's input pair is drawn as dummy, REF, SENSE, SENSE, REF, dummy, and its 25 PMOS unit fingers sit in one array
+whose middle three columns are a Latin square of REF, SENSE and the bias diode. The comparator is drawn once and placed
+twice, mirrored, with the hold-off between the copies. The power stage sits below in its own ring, with the PMOS pair in
+an n-well on VSTORE. `signoff/bound_core.toml` checks the drawn core alone: both DRC decks, LVS, and the turn-off
 threshold of comparator 2 (row core_offset).
 
 ## Results

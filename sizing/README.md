@@ -35,13 +35,13 @@ The delay of each edge is held to 8 us so that the model's error stays inside th
 | Figure | Program | Schematic | Extracted core |
 |---|---|---|---|
 | Idle current, IB included | 22.6 nA | 23.3 nA | 23.3 nA |
-| Turn-on delay | 3.10 us | 2.48 us | 6.58 us |
-| Turn-off delay | 7.93 us | 5.75 us | 14.62 us |
+| Turn-on delay | 3.10 us | 2.48 us | 12.1 us |
+| Turn-off delay | 7.93 us | 5.75 us | 20.6 us |
 | Offset sigma | 3.47 mV | 3.51 mV (300 samples of the offset bench) | |
 
 The simulated delays and currents come from `signoff sim signoff/bound.toml sizing --corner tt --samples 0`, with
 `--schematic` for the schematic column. The schematic column is from commit 59c7fa4 and the extracted column from
-commit e86c9da. The schematic carries no estimated wire loads since the core was drawn.
+commit 78dd73a. The schematic carries no estimated wire loads since the core was drawn.
 
 ## Limits
 
@@ -56,12 +56,19 @@ estimates of 2 fF on D, 2 fF on E and 5 fF on the switch gate. These attempts ar
 | Attempt | Commit | D, E, GATE wiring | Turn-on, turn-off | Delay error |
 |---|---|---|---|---|
 | Program rerun with the extracted wiring in place of the estimates | 78dd73a | 33.5, 37.0, 29.3 fF | 12.1 us, 20.6 us | 291 %, and the program finds no sizing within its 8 us delay limits |
-| Comparator floor plan redrawn so that every device on D, E and G sits in the pair's row or the PMOS array, with shared channels | e86c9da | 18.0, 9.8, 20.9 fF | 6.58 us, 14.62 us | 112 % |
+| Comparator floor plan redrawn so that every device on D, E and G sits in the pair's row or the PMOS array, with shared channels (not kept) | cd5708a | 18.0, 10.4, 20.9 fF | 6.67 us, 14.94 us | 115 % |
+
+The second floor plan was not kept. With the set stack split between the pair's row and the logic rows, its inner
+nodes coupled and a comparator turned on at the end of a hold-off, and with the stack gathered beside E, QB grew to
+51 fF and the band bench counted gates still above half of VSTORE when their drains rose (8 times at ss_cold with
+VSTORE at 1.05 V). The drawn core is therefore the first floor plan again, and a third floor plan must keep QB and
+the set stack's nodes as small as before while it shortens D, E and GATE.
 
 The second attempt also shows where the model stands. With the extracted wiring in place of the estimates, and with
 the fits taken at the drain voltages that the devices see during a turn-off (0.3 V on the NMOS pair and 1.1 V across
 the PMOS sources, against 0.5 V in the committed sweep), the model gives 6.79 us and 16.35 us for the drawn sizes,
-within 3.1 % and 10.6 % of the extraction. With the committed fits it gives 6.76 us and 18.24 us. Those figures were
+within 3.1 % and 10.6 % of the extraction of commit e86c9da (6.58 us and 14.62 us, with E at 9.8 fF before the set
+stack was gathered). With the committed fits it gives 6.76 us and 18.24 us. Those figures were
 computed with a copy of `sizing/sweep.py` whose drain voltages were changed, outside the repository. With the new fits
 and the extracted wiring the program finds no sizing with whole PMOS fingers at 18 fF on D. At 14 fF it picks 17.5 nA
 in the pair with seven PMOS fingers in each source, which the 3 x 3 Latin square of the present array cannot hold. With
