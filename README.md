@@ -66,20 +66,20 @@ threshold of comparator 2 (row core_offset).
 
 ## Results
 
-Every figure below is from one pair of runs on commit 78dd73a on 2026-12-25: `signoff run signoff/bound.toml` and
-`signoff run signoff/bound_core.toml`. Every row whose bench contains the core (the power path, the comparators and the
-hold-off) ran on the core's layout extraction. The reference, the power-on detector and the control logic ran as
-schematics with estimated wire loads, and the Status column, which is the sign-off's wording, therefore reads "on the
-schematic" for every row of the first configuration. Worst is the worst value over the corners and samples that the row
-names, and Where is where it fell. The last row is the drawn core's own configuration, which ended SIGNOFF PASS with zero
-DRC errors in both decks and an LVS match.
+Every figure below is from the CI run on commit 1bd415b on 2026-12-26 (`.ci/run` on a fresh clone, which runs
+`signoff run signoff/bound.toml` and `signoff run signoff/bound_core.toml`). Every row whose bench contains the core
+(the power path, the comparators and the hold-off) ran on the core's layout extraction. The reference, the power-on
+detector and the control logic ran as schematics with estimated wire loads, and the Status column, which is the
+sign-off's wording, therefore reads "on the schematic" for every row of the first configuration. Worst is the worst
+value over the corners and samples that the row names, and Where is where it fell. The last row is the drawn core's own
+configuration, which ended SIGNOFF PASS with zero DRC errors in both decks and an LVS match.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Efficiency at the terminals, 1.8 V peak, VSTORE held at 1.5 V | at least 75 | 97.101 | % | sf_hot vdd=1.5 vpk=1.8 | 97.101 | 97.431 | met on the schematic |
 | Efficiency at the terminals, typical (stretch) | at least 85 | 97.346 | % | tt vdd=1.5 vpk=1.8 | 97.346 | 97.346 | met on the schematic (stretch) |
-| Power delivered into VSTORE at 1.5 V from 1.8 V peak, typical | at least 35 | 46.729 | uW | tt vdd=1.5 vpk=1.8 | 46.729 | 46.729 | met on the schematic |
-| Power delivered into VSTORE held at 1.1 V and 1.5 V from 1.8 V peak | at least 35 | 46.189 | uW | sf_hot vdd=1.5 vpk=1.8 | 46.189 | 113.34 | met on the schematic |
+| Power delivered into VSTORE at 1.5 V from 1.8 V peak, typical | at least 35 | 46.725 | uW | tt vdd=1.5 vpk=1.8 | 46.725 | 46.725 | met on the schematic |
+| Power delivered into VSTORE held at 1.1 V and 1.5 V from 1.8 V peak | at least 35 | 46.182 | uW | sf_hot vdd=1.5 vpk=1.8 | 46.182 | 113.36 | met on the schematic |
 | Turn-ons of each low-side switch in one input cycle (no chatter) | at least 1, at most 1 | 1 | per cycle | tt vdd=1.1 vpk=1.8 | 1 | 1 | met on the schematic |
 | Current from VSTORE into the inputs, input idle, VSTORE 1.8 V, 70 C | at most 10 | 0.15161 | nA | ff_hot temp=70 vdd=1.8 | 0.022394 | 0.15161 | met on the schematic |
 | Cold start from 0 V to 1.2 V, 1.8 V peak, no load | at most 40 | 1.5729 | ms | tt vpk=1.8 | 1.4299 | 1.5729 | met on the schematic |
@@ -113,20 +113,23 @@ DRC errors in both decks and an LVS match.
 | Turn-ons of each switch per cycle once VSTORE has recovered from the dip | at least 1, at most 1 | 1 | per cycle | tt vpk=1.8 | 1 | 1 | met on the schematic |
 | Times a gate is still high when its own drain is pulled high, VSTORE held between the falling power-on threshold and 1.1 V | at most 0 | 0 |  | tt vband=0.85 vpk=1.8 | 0 | 0 | met on the schematic |
 | Charge drawn from VSTORE by the power stage per cycle in the starved band (about 1 % of the charge delivered per cycle) | at most 2 | 0.24536 | nC per cycle | ss_cold vband=1.05 vpk=1.8 | 6.2034e-05 | 0.24536 | met on the schematic |
-| Turn-ons of each switch per cycle over the offset row's seeds, untrimmed and two steps early | at least 1, at most 1 | 2 | per cycle | tt trim=0 vdd=1.5 vpk=1.8 sample 6 | 1 | 2 | missed on the schematic |
+| Turn-ons of each switch per cycle over the offset row's seeds, untrimmed and two steps early | at least 1, at most 1 | 1 | per cycle | tt trim=0 vdd=1.5 vpk=1.8 sample 1 | 1 | 1 | met on the schematic |
 | Turn-ons of each switch per cycle with both comparators about 14 mV early (three sigma), at every trim code | at least 1, at most 1 | 1 | per cycle | tt early=0.0175 trim=0 vdd=1.5 vpk=1.8 | 1 | 1 | met on the schematic |
 | PGOOD after a cold start from 0 V at the source's lowest amplitude, 1.4 V peak, no load | at most 40 | 21.278 | ms | ss_cold vpk=1.4 | 8.8814 | 21.278 | met on the schematic |
 | Turn-off threshold of a comparator of the drawn core, drain ramped through 1 Ohm, bias and enable from the bench | at least -20, at most 20 | 4.2721 | mV | ss_cold | -0.30008 | 4.2721 | met |
 
-The first configuration ended SIGNOFF FAIL, because one of its misses was found by that run and listed only after it.
-Two rows are missed on the drawn core and are now listed in `signoff/pending` with their figures: the comparator's delay against the geometric program (its wiring is ten times the program's estimate),
-and three of the 60 mismatch samples, which count a second turn-on of one switch in a cycle without loss of efficiency.
-The rows of the model and the control logic are not measured because those parts are not built yet.
+The first configuration ended SIGNOFF OPEN, with every miss listed in `signoff/pending`. On the drawn core one row is
+missed, the comparator's delay against the geometric program, because its wiring is ten times the program's estimate.
+Two attempts at it are recorded in Comparator sizing. The rows of the model and the control logic are not measured
+because those parts are not built yet.
 
 Three planted faults are caught: a reference without its start-up fails the start-up row, a comparator whose FREE
 input is tied to the supply fails the early stability row (its layout is redrawn from the faulty netlist), and a
 comparator drawn without its REF port fails LVS of the drawn core. A fourth, both HOLD inputs tied to VSS, is caught by
 no row and is listed in `signoff/pending` with its reason. Everything still open is listed there.
+
+The CI run took 2188 s of wall time and 236 CPU-minutes on 8 cores, above the aim of 30 minutes and 200 CPU-minutes.
+The 74 efficiency runs on the extracted core take about 100 s each and are most of it.
 
 ## Running it
 
