@@ -320,6 +320,17 @@ Steps of 10 us changed which runs turned a comparator on again.
    step size moved the result of such a marginal case, so the benches are back at the 2 us steps with which every row
    had been run before.
 
+The tolerance of 1e-4 made CI too slow, and 1e-3 flipped the hold-off latch.
+   Every bench had run at a relative tolerance of 1e-4, which took an efficiency run 100 s. At 1e-3 it took 41 s
+   and read 97.3454 % against 97.3462 % at tt, but in a whole run of the first configuration the hold-off at
+   ff_hot lasted 1300.78 us. The waveform shows the step where GATE1 falls: NORG rose from 0.09 V to 1.2 V in one
+   96 ns step, and in that same step LIVE fell to zero and RAMP jumped to 1 V, which the ramp's 480 fF cannot do
+   through its nA mirror. The solver had landed in the keeper's other stable state, so HOLD never rose and the
+   measure found the next hold-off. At 3e-4 (62 s an efficiency run) the same deck times 257.7 us, as 1e-4 does.
+   A whole run at 3e-4 (commit 8f1a2f8 with the tolerance changed, 6 cores) matched the CI run at 1e-4 on every
+   row, to 0.03 points of efficiency and 0.2 % of the hold-off, with the small peak figures of the dip and band
+   benches within 17 %. It took 162 CPU-minutes against 239, and the configuration now runs at 3e-4.
+
 The sizing bench read 23 % too much idle current through the core.
    Its ideal 10 nA sinks pulled the idle hold-off's bias input below VSS, which opened the hold-off's pass device and
    drew 10 nA from VDDC. The bench now sinks the bias through an NMOS mirror, as the reference does, and reads 3.2 %.
