@@ -16,7 +16,8 @@ WORK = ROOT / "build" / "sizing"
 WIDTHS = [0.42, 1.0, 2.0, 4.0, 8.0]
 LENGTHS = [0.15, 0.5, 1.0, 2.0, 4.0, 8.0]
 CURRENTS = [2e-9, 5e-9, 10e-9, 20e-9, 50e-9]
-VDS = 0.5
+# Drain voltages that the pair and the PMOS sources see during a turn-off at 1.5 V
+VDS = {"nfet": 0.3, "pfet": 1.1}
 KINDS = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
 QUANTITIES = ["id", "gm", "gds", "gmbs", "cgg", "capbd", "cgdo"]
 COLUMNS = ["device", "w_um", "l_um", "vds_v", "i_a", "vgs_v", "gm_s", "gms_s", "gds_s", "cgg_f", "cdb_f", "cgg_on_f"]
@@ -30,8 +31,8 @@ def deck(path):
     lines = ["* Weak-inversion device sweep",
              f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice tt",
              ".temp 25",
-             f"vnd nd 0 {VDS}",
-             f"vpd pd 0 {-VDS}",
+             f"vnd nd 0 {VDS['nfet']}",
+             f"vpd pd 0 {-VDS['pfet']}",
              "vng ng 0 0.3",
              "epg pg 0 ng 0 -1"]
     saves = []
@@ -65,7 +66,7 @@ def interpolate(table, kind, w, l):
         logi = np.log(current)
         pick = lambda values: float(np.interp(np.log(target), logi, values))
         gm, gds, gmbs = (pick(np.abs(columns[q])) for q in ("gm", "gds", "gmbs"))
-        rows.append([kind, w, l, VDS, target, pick(vgs), gm, gm + gds + gmbs, gds,
+        rows.append([kind, w, l, VDS[kind], target, pick(vgs), gm, gm + gds + gmbs, gds,
                      pick(np.abs(columns["cgg"])) * 1e15,
                      (pick(np.abs(columns["capbd"])) + pick(np.abs(columns["cgdo"]))) * 1e15,
                      abs(columns["cgg"][-1]) * 1e15])
