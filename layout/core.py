@@ -1,5 +1,6 @@
 # BOUND core layout
 
+import collections
 import pathlib
 import sys
 
@@ -20,6 +21,8 @@ GRID = 0.005
 PITCH = 0.7
 TRACK = 0.34
 SPACE = 0.36
+WIDE = 2.1
+PAD = 0.32
 POWER_TRACK = 1.2
 POWER_NETS = {"INP", "INN", "VSTORE", "VSS"}
 layout = db.Layout()
@@ -65,8 +68,12 @@ class Pin:
 
 # Devices
 
-def mosfet(cell, x, y, finger_w, length, fingers, nets, power=False):
-    """Fingers on one diffusion, sources on the even regions"""
+def mosfet(cell, x, y, finger_w, length, fingers, nets, power=False, ring=None):
+    """Fingers on one diffusion, sources on the even regions
+
+    A source or drain on the ring's net is strapped in met1 straight down to the ring at the given y, and so needs no
+    track in the channel.
+    """
     drain, gate, source = nets
     sd = 0.6 if power else 0.3
     right = x + fingers * length + (fingers + 1) * sd
@@ -86,10 +93,14 @@ def mosfet(cell, x, y, finger_w, length, fingers, nets, power=False):
         rect(cell, "li", centre - 0.085, bottom, centre + 0.085, top)
         cuts(cell, "mcon", centre - 0.085, bottom + 0.06, centre + 0.085, top - 0.06, 0.17, 0.19)
         rect(cell, "m1", centre - metal / 2, bottom, centre + metal / 2, top)
+        net = source if region % 2 == 0 else drain
+        if ring is not None and not power and net == ring[0]:
+            rect(cell, "m1", centre - metal / 2, ring[1], centre + metal / 2, bottom)
+            continue
         # Take a power device's current up the whole column
         via_bottom = bottom + 0.085 if power else top - 0.235
         cuts(cell, "via", centre - 0.075, via_bottom, centre + 0.075, top - 0.085, 0.15, 0.17)
-        pins.append(Pin(source if region % 2 == 0 else drain, centre, via_bottom - 0.085, sd - 0.06 if power else 0.28))
+        pins.append(Pin(net, centre, via_bottom - 0.085, sd - 0.06 if power else 0.28))
 
     # Draw the fingers and strap them above the diffusion
     strap = y + finger_w + 0.2
@@ -167,8 +178,8 @@ def subcircuits(*names):
 
 # Rows and channels
 
-def place_group(cell, x, y, kind, net, entries, parts, counts, power=False):
-    """Devices left to right in one tap ring"""
+def place_group(cell, x, y, kind, net, entries, parts, counts, power=False, span=None):
+    """Devices left to right in one tap ring, which reaches span at least"""
 
     # Split each device evenly over its places in the plan; a dummy copies its neighbour's finger
     sizes = []
@@ -182,7 +193,10 @@ def place_group(cell, x, y, kind, net, entries, parts, counts, power=False):
         sizes.append((float(values["w"]) / count / fingers, float(values["l"]), fingers))
     for index, size in enumerate(sizes):
         if size is None:
-            neighbour = sizes[index - 1] if index and sizes[index - 1] else sizes[index + 1]
+            before = entries[index - 1] if index else None
+            after = entries[index + 1] if index + 1 < len(entries) else None
+            guarded = after if after not in (None, "dummy") and (counts[after] > 1 or before in (None, "dummy")) else before
+            neighbour = sizes[entries.index(guarded)]
             sizes[index] = (neighbour[0], neighbour[1], 1)
 
     # Place the devices
@@ -194,12 +208,12 @@ def place_group(cell, x, y, kind, net, entries, parts, counts, power=False):
             nets = parts[entry][0][:3]
             if parts[entry][0][3] != net:
                 sys.exit(f"{entry}: body {parts[entry][0][3]} is not the ring's {net}")
-        found, right = mosfet(cell, left, bottom, finger_w, length, fingers, nets, power)
+        found, right = mosfet(cell, left, bottom, finger_w, length, fingers, nets, power, (net, y + 0.2))
         pins += found
         left, top = right + 0.6, max(top, bottom + finger_w + 0.55)
 
     # Surround them with the ring and fill the inside with the device implant
-    x1, y1 = left - 0.6 + 0.91, top + 0.91
+    x1, y1 = max(left - 0.6 + 0.91, span or 0.0), top + 0.91
     pins.append(ring(cell, x, y, x1, y1, kind, net))
     rect(cell, "nsdm" if kind == "p" else "psdm", x + 0.535, y + 0.535, x1 - 0.535, y1 - 0.535)
     return pins, x1, y1
@@ -217,14 +231,110 @@ def place_caps(cell, x, y, entries, parts):
     return pins, x - 2.0, top
 
 
-def channel(cell, bottom, pins, widths, minimum=0):
-    """One met3 track per net, in order of first use, and a stub from each pin to its track"""
+def extent(pins, extra=()):
+    """Left and right end of a track that reaches every pin and the given x"""
+    xs = [x for pin in pins for x in (pin.x - pin.width / 2, pin.x + pin.width / 2)] + list(extra)
+
+    # Keep a track with one pin above the met3 minimum area
+    return min(xs) - 0.2, max(max(xs) + 0.2, min(xs) + 0.8)
+
+
+def conflicts(below, above):
+    """Nets whose stubs from below meet one from above, and the same-net pairs to bridge"""
+    lower, bridges = {}, {}
+    for up in below:
+        for down in above:
+            if abs(up.x - down.x) < (up.width + down.width) / 2 + 0.14:
+                if up.net != down.net:
+                    lower.setdefault(down.net, set()).add(up.net)
+                elif up.layer == down.layer == "m2":
+                    bridges[id(down)] = (min(up.x - up.width / 2, down.x - down.width / 2),
+                                         max(up.x + up.width / 2, down.x + down.width / 2))
+                else:
+                    sys.exit(f"two stubs of {up.net} at {up.x:.2f} and {down.x:.2f}")
+    return lower, bridges
+
+
+def pack(below, above, side, reach, quiet=()):
+    """Track levels of a channel, bottom up, where nets whose tracks do not overlap share a level
+
+    Each stub and each trunk costs a crossing for every track that it passes, so a net with more pins and trunks
+    below than above takes a low track and is packed from the bottom, the others from the top. Where a stub from
+    below and one from above share an x, the lower one must end first. A quiet net keeps the levels beside it free
+    where it runs.
+    """
+    weight = {}
+    for pin in below + above:
+        weight[pin.net] = weight.get(pin.net, 0) + (1 if pin in below else -1)
+    key = {net: weight[net] + side(net)[0] - side(net)[1] for net in weight}
+    span = {net: extent([pin for pin in below + above if pin.net == net], reach.get(net, ())) for net in weight}
+    lower, _ = conflicts(below, above)
+
+    # A net that must lie above a low one is low too
+    low = [net for net in weight if key[net] >= 0]
+    high = [net for net in weight if key[net] < 0]
+    moved = True
+    while moved:
+        moved = [net for net in high if any(net in lower.get(other, ()) for other in low)]
+        for net in moved:
+            high.remove(net)
+            low.append(net)
+
+    def levels(nets, first, priority):
+        found, placed, remaining, level, previous = {}, set(), sorted(nets, key=priority), 0, []
+        while remaining:
+            taken, now, crowded = [], [], False
+            for net in remaining:
+                if first(net) - placed:
+                    continue
+                left, right = span[net]
+                if any(left < end + SPACE and start < right + SPACE for start, end in taken):
+                    continue
+                if any(left < end + SPACE and start < right + SPACE for (start, end), other in previous
+                       if net in quiet or other in quiet):
+                    crowded = True
+                    continue
+                taken.append(span[net])
+                now.append(net)
+            if not now and not crowded:
+                sys.exit(f"stubs of {', '.join(remaining)} cross")
+            for net in now:
+                found[net] = level
+                remaining.remove(net)
+            placed |= set(now)
+            previous = [(span[net], net) for net in now]
+            level += 1
+        return found, level
+
+    bottom_up, count = levels(low, lambda net: lower.get(net, set()) & set(low), lambda net: -key[net])
+    top_down, above_count = levels(high, lambda net: {other for other in high if net in lower.get(other, ())},
+                                   lambda net: key[net])
+    slots = dict(bottom_up)
+    slots.update({net: count + above_count - 1 - level for net, level in top_down.items()})
+    return slots, count + above_count
+
+
+def channel(cell, bottom, pins, widths, side=None, slots=None):
+    """One met3 track per net, and a stub from each pin to its track
+
+    Without given levels each net takes its own, in the order that pack() prefers. Two stubs of one net that meet
+    are bridged on their track and share the lower one's vias.
+    """
+    below = [pin for pin in pins if pin.y < bottom]
+    above = [pin for pin in pins if pin.y >= bottom]
+    _, bridges = conflicts(below, above)
     tracks, y = {}, bottom
-    for pin in pins:
-        if pin.net not in tracks:
-            width = widths.get(pin.net, TRACK)
-            tracks[pin.net] = (y, y + width)
+    if slots is None:
+        order, _ = pack(below, above, side or (lambda net: (0, 0)), {})
+        for net in sorted(order, key=order.get):
+            width = widths.get(net, TRACK)
+            tracks[net] = (y, y + width)
             y += width + SPACE
+        end = y - SPACE
+    else:
+        for net, level in slots.items():
+            tracks[net] = (bottom + level * PITCH, bottom + level * PITCH + TRACK)
+        end = bottom + max(slots.values(), default=-1) * PITCH + TRACK
     for pin in pins:
         low, high = tracks[pin.net]
         half = pin.width / 2
@@ -232,10 +342,14 @@ def channel(cell, bottom, pins, widths, minimum=0):
             rect(cell, pin.layer, pin.x - half, pin.y, pin.x + half, high + 0.02)
         else:
             rect(cell, pin.layer, pin.x - half, low - 0.02, pin.x + half, pin.y)
+        if id(pin) in bridges:
+            left, right = bridges[id(pin)]
+            rect(cell, "m2", left, low - 0.02, right, high + 0.02)
+            continue
         inset = 0.04 if pin.layer == "m2" else 0.065
         cuts(cell, "via2" if pin.layer == "m2" else "via3", pin.x - half + inset, low + 0.07, pin.x + half - inset, high - 0.07,
              0.2, 0.2)
-    return tracks, max(y - SPACE, bottom + minimum * PITCH)
+    return tracks, end
 
 
 def draw_tracks(cell, channels, trunks, ends=None):
@@ -243,106 +357,246 @@ def draw_tracks(cell, channels, trunks, ends=None):
     ends = ends or {}
     for pins, tracks in channels:
         for net, (low, high) in tracks.items():
-            xs = [x for pin in pins if pin.net == net for x in (pin.x - pin.width / 2, pin.x + pin.width / 2)]
-            if net in trunks:
-                xs.append(trunks[net])
-            xs += ends.get(net, [])
-
-            # Keep a track with one pin above the met3 minimum area
-            rect(cell, "m3", min(xs) - 0.2, low, max(max(xs) + 0.2, min(xs) + 0.8), high)
+            extra = ([trunks[net]] if net in trunks else []) + list(ends.get(net, []))
+            left, right = extent([pin for pin in pins if pin.net == net], extra)
+            rect(cell, "m3", left, low, right, high)
             if net in trunks:
                 x = trunks[net]
                 rect(cell, "via3", x - 0.1, (low + high) / 2 - 0.1, x + 0.1, (low + high) / 2 + 0.1)
 
 
-def block(name, plan, parts, ports):
-    """Rows bottom up, each with its channel above, joined by met4 trunks; ports reach the bottom edge"""
-    cell = layout.create_cell(name)
-    counts = {}
-    for _, _, entries, _ in plan:
+Row = collections.namedtuple("Row", "groups shift facing down", defaults=(0.0, False, False))
+
+
+def row_nets(row, parts):
+    """Nets that a row brings to its channel"""
+    nets = set()
+    for kind, net, entries in row.groups:
+        if kind != "cap":
+            nets.add(net)
         for entry in entries:
-            counts[entry] = counts.get(entry, 0) + 1
-    channels, y, right = [], 0.0, 0.0
+            if entry != "dummy":
+                nets.update(parts[entry][0][:3] if kind != "cap" else parts[entry][0])
+    return nets
 
-    # Place each row and its channel
-    for kind, net, entries, minimum in plan:
+
+def place_row(cell, row, x, y, parts, counts, span=None):
+    """Groups of a row left to right, each in its own ring, the last reaching span at least"""
+    pins, top, right, cap_right = [], y, x, None
+    for kind, net, entries in row.groups:
         if kind == "cap":
-            pins, end, top = place_caps(cell, 1.0, y + 1.5, entries, parts)
-            top, cap_right = top + 1.5, end
+            found, end, group_top = place_caps(cell, x + 1.0, y + 1.5, entries, parts)
+            group_top, cap_right = group_top + 1.5, end
         else:
-            pins, end, top = place_group(cell, 0.0, y, kind, net, entries, parts, counts)
-        tracks, y = channel(cell, top + 0.5, pins, {}, minimum)
-        channels.append((pins, tracks))
-        y += 0.5
-        right = max(right, end)
+            found, end, group_top = place_group(cell, x, y, kind, net, entries, parts, counts, span=span)
+        pins += found
+        x, top, right = end + 2.0, max(top, group_top), end
+    return pins, right, top, cap_right
 
-    # Give a trunk to each port and to each net that several channels use, near the middle of its pins
-    used, centre = {}, {}
-    for pins, tracks in channels:
-        for net in tracks:
+
+def block(name, plan, parts, ports, lanes=None, quiet=()):
+    """Rows bottom up, each with its channel above, joined by met4 trunks; ports reach the bottom edge
+
+    A facing row is drawn mirrored right above the channel of the row below, and shares it. A net in lanes gets its
+    trunk at the given x, left of every row, and a net in quiet keeps WIDE from the trunks beside it. Every row is
+    drawn apart first, so that the trunks are known before the channels are packed.
+    """
+    cell = layout.create_cell(name)
+    lanes = lanes or {}
+    margin = max(lanes.values()) + 0.8 if lanes else 0.0
+    counts = {}
+    for row in plan:
+        for _, _, entries in row.groups:
+            for entry in entries:
+                counts[entry] = counts.get(entry, 0) + 1
+
+    # Group the rows by channel, find the nets that a row sends down, and where each net leaves each channel
+    groups = []
+    for row in plan:
+        if row.facing:
+            groups[-1].append(row)
+        else:
+            groups.append([row])
+    own = [[row_nets(row, parts) for row in rows] for rows in groups]
+    sent = [set() for _ in groups]
+    for index, rows in enumerate(groups):
+        if rows[0].down:
+            sent[index] = own[index][0] - set().union(*own[index][1:], *(found for later in own[index + 1:] for found in later))
+    nets = [own[index][0] - sent[index] | set().union(*own[index][1:]) | (sent[index + 1] if index + 1 < len(groups) else set())
+            for index in range(len(groups))]
+
+    def side(index):
+        def key(net):
+            below = net in ports or any(net in found for found in nets[:index])
+            above = any(net in found for found in nets[index + 1:])
+            return int(below), int(above)
+        return key
+
+    # Draw every row apart. A facing row and the next that share a ring side are drawn again to one length, so that
+    # the shared side's contacts coincide.
+    def draw(row, span=None):
+        scratch = layout.create_cell("scratch")
+        pins, end, height, caps = place_row(scratch, row, margin + row.shift, 0.0, parts, counts, span)
+        return scratch, pins, end, height, caps
+
+    drawn = [[draw(row) for row in rows] for rows in groups]
+    for index, rows in enumerate(groups[:-1]):
+        following = groups[index + 1][0]
+        if len(rows) > 1 and len({group[0] for group in rows[1].groups + following.groups}) == 1:
+            span = max(drawn[index][1][2], drawn[index + 1][0][2])
+            for found in (drawn[index][1], drawn[index + 1][0]):
+                layout.delete_cell(found[0].cell_index())
+            drawn[index][1], drawn[index + 1][0] = draw(rows[1], span), draw(following, span)
+    reaching = []
+    for index, rows in enumerate(groups):
+        below = [pin for pin in drawn[index][0][1] if pin.net not in sent[index]]
+        if len(rows) > 1:
+            above = drawn[index][1][1]
+        elif index + 1 < len(groups) and groups[index + 1][0].down:
+            above = [pin for pin in drawn[index + 1][0][1] if pin.net in sent[index + 1]]
+        else:
+            above = []
+        reaching.append((below, above))
+    right = max(found[2] for rows in drawn for found in rows)
+    cap_right = max((found[4] for rows in drawn for found in rows if found[4] is not None), default=None)
+
+    # Give a trunk to each port and to each net that several channels use, where its tracks need the least length
+    used, ends = {}, {}
+    for below, above in reaching:
+        for net in {pin.net for pin in below + above}:
             used[net] = used.get(net, 0) + 1
-            xs = [pin.x for pin in pins if pin.net == net]
-            centre.setdefault(net, []).extend(xs)
+            xs = [pin.x for pin in below + above if pin.net == net]
+            ends.setdefault(net, []).extend((min(xs), max(xs)))
     shared = [net for net in used if used[net] > 1 or net in ports]
-    wanted = {net: sum(centre[net]) / len(centre[net]) for net in shared}
+    wanted = {net: sorted(ends[net])[len(ends[net]) // 2] for net in shared}
 
-    # Keep the trunks that reach the capacitors' channel clear of their plates
-    for net in channels[-1][1] if plan[-1][0] == "cap" else []:
-        if net in wanted:
-            wanted[net] = max(wanted[net], cap_right + 1.0)
-    trunks, x = {}, -1.0
-    for net in sorted(shared, key=lambda net: wanted[net]):
-        x = snap(max(wanted[net], x + PITCH))
-        trunks[net] = x
+    # Keep the trunks that reach the capacitors' channel clear of their plates, and every trunk right of the lanes
+    least = {net: max(lanes.values(), default=-1.0) + PITCH for net in shared}
+    if cap_right is not None:
+        for net in {pin.net for pin in reaching[-1][0] + reaching[-1][1]} & set(wanted):
+            least[net] = wanted[net] = max(wanted[net], cap_right + 1.0)
+
+    # Place each trunk as near its wanted x as the trunks that share its channels allow, quiet nets first
+    spans = {}
+    for index, (below, above) in enumerate(reaching):
+        for net in {pin.net for pin in below + above}:
+            low, high = spans.get(net, (index, index))
+            spans[net] = (-1 if net in ports else min(low, index), max(high, index))
+    trunks = dict(lanes)
+
+    def free(net, x):
+        for other, at in trunks.items():
+            if spans[other][0] <= spans[net][1] and spans[net][0] <= spans[other][1]:
+                if abs(at - x) < (WIDE if net in quiet or other in quiet else PITCH) - 1e-6:
+                    return False
+        return True
+
+    for net in sorted((net for net in shared if net not in lanes), key=lambda net: (net not in quiet, wanted[net])):
+        step = 0
+        while net not in trunks:
+            for x in (snap(wanted[net] + step * 0.05), snap(wanted[net] - step * 0.05)):
+                if x >= least[net] and free(net, x):
+                    trunks[net] = x
+                    break
+            step += 1
+
+    # Set each row in place, mirrored if it faces down, with its channel packed above it
+    def settle(found, y, facing):
+        scratch, pins, end, height, caps = found
+        move = db.DTrans(db.DTrans.M0, db.DVector(0, y + height)) if facing else db.DTrans(db.DVector(0, y))
+        cell.insert(db.DCellInstArray(scratch.cell_index(), move)).flatten()
+        layout.delete_cell(scratch.cell_index())
+        return [Pin(pin.net, pin.x, snap(y + height - pin.y if facing else y + pin.y), pin.width, pin.layer) for pin in pins]
+
+    channels, y, settled = [], 0.0, None
+    for index, rows in enumerate(groups):
+        if settled is None:
+            settled, top = settle(drawn[index][0], y, False), y + drawn[index][0][3]
+        below, above = reaching[index]
+        slots, count = pack(below, above, side(index), {net: [trunks[net]] for net in trunks}, quiet)
+        bottom = top + 0.5
+        pins = [pin for pin in settled if pin.net not in sent[index]]
+        base = snap(bottom + count * PITCH - SPACE + 0.5)
+        settled = None
+        if len(rows) > 1:
+            placed = settle(drawn[index][1], base, True)
+            pins += placed
+            # Let two rings of one kind and width share a side, and keep an n-well clear of a p-ring
+            following = groups[index + 1][0] if index + 1 < len(groups) else None
+            kinds = {group[0] for group in rows[1].groups + (following.groups if following else [])}
+            y = base + drawn[index][1][3] + (-0.41 if len(kinds) == 1 else 1.5)
+        elif index + 1 < len(groups) and groups[index + 1][0].down:
+            placed = settle(drawn[index + 1][0], base, False)
+            # A pin's y is the lower edge of its pad, so a stub from above must reach the pad's upper edge
+            pins += [Pin(pin.net, pin.x, pin.y + PAD, pin.width, pin.layer) for pin in placed if pin.net in sent[index + 1]]
+            settled, top = placed, base + drawn[index + 1][0][3]
+        else:
+            y = base
+        tracks, _ = channel(cell, bottom, pins, {}, slots=slots)
+
+        channels.append((pins, tracks))
+
     draw_tracks(cell, channels, trunks)
     for net, x in trunks.items():
         levels = [(low + high) / 2 for _, tracks in channels for other, (low, high) in tracks.items() if other == net]
         low = 0.0 if net in ports else min(levels) - 0.2
         rect(cell, "m4", x - 0.17, low, x + 0.17, max(levels) + 0.2)
-    return cell, {net: trunks[net] for net in ports}, max(right, x + 1.0)
+    return cell, {net: trunks[net] for net in ports}, max(right, max(trunks.values()) + 1.0)
 
 
 # Floor plan
 
+# The slow logic sits at the bottom, and the driver with the set and keep stacks above it, so that QB and the
+# stacks' inner nodes stay in one channel. The pair's row shares its channel with the array's first row, which
+# holds every finger on D and G, so D and G need no trunk. Facing rows share a channel, and each is shifted so
+# that no stub from below meets one from above at the same x.
 COMPARATOR = [
-    ("p", "VSS", ["XMNDRIVE", "XMNSTARVE", "XMNSHPULL", "XMNOFF", "XMNGATELOW", "XMNGLOWSTARVE", "XMNSH", "XMNSHOFF", "XMNSHINV",
-                  "XMNENB", "XMNBIAS"], 0),
-    ("n", "VDDC", ["XMPDRIVEEN", "XMPDRIVE", "XMPGATELOW", "XMPSHEN", "XMPSH", "XMPSHINV", "XMPSHBREAK", "XMPENB", "XMPBIASOFF",
-                   "XMPARMINV", "XMPREADY", "XMPREADYOFF", "XMPQ", "XMPHOLD", "XMPPUSHQ", "XMPPUSHREADY"], 0),
-    ("p", "VSS", ["dummy", "XMNREF", "XMNSENSE", "XMNSENSE", "XMNREF", "dummy", "XMNGAIN", "XMNCLAMP", "XMNTRIM0",
-                  "XMNTRIM1", "XMNTRIM2", "XMNARMINV", "XMNREADY", "XMNREADYSTARVE", "XMNQ", "XMNHOLD"], 0),
-    # Unit fingers of PB in one array. The middle three columns are a Latin square of REF, SENSE and BIAS, and the
-    # rows get equal channels so that the square keeps its centroid
-    ("n", "VDDC", ["dummy", "XMPTRIM0A", "XMPTRIM0B", "XMPGAIN", "XMPREF", "XMPSENSE", "XMPBIAS", "XMPGAIN", "XMPTRIM1A",
-                   "XMPTRIM1B", "dummy"], 14),
-    ("n", "VDDC", ["dummy", "XMPTRIM2A", "XMPTRIM2B", "XMPPUSH", "XMPSENSE", "XMPBIAS", "XMPREF", "XMPPUSH",
-                   "XMPREADYSRC", "dummy", "dummy"], 14),
-    ("n", "VDDC", ["dummy", "XMPTIMERA", "XMPTIMERB", "XMPBIAS", "XMPBIAS", "XMPREF", "XMPSENSE", "XMPUPA", "XMPUPB",
-                   "dummy", "dummy"], 14),
-    ("n", "VDDC", ["XMPSET", "XMPSETHOLD", "XMPSETREADY", "XMPSETFREE", "XMPKEEP", "XMPKEEPARM", "XMPKEEPE", "XMPKEEPT",
-                   "XMPENABLE", "XMPSETB1", "XMPSETB2", "XMPSETB3", "XMPBIASLOW", "XMPFREESET", "XMPFREEEN", "XMPFREEB",
-                   "XMPFREEOK", "XMPTIMERON", "XMPTIMEOUT"], 0),
-    ("p", "VSS", ["XMNSETFREE", "XMNSET", "XMNSETHOLD", "XMNSETREADY", "XMNKEEP", "XMNKEEPARM", "XMNKEEPE", "XMNKEEPT",
-                  "XMNENABLE", "XMNSETB1", "XMNSETB2", "XMNSETB3"], 0),
-    ("p", "VSS", ["XMNUP", "XMNBIASLOW", "XMNFREECLEAR", "XMNFREESTARVE", "XMNFREEB", "XMNFREEOK", "XMNTIMERRESET",
-                  "XMNTIMEOUT"], 0),
-    ("cap", None, ["XCTIMER", "XCFREE"], 0),
+    Row([("p", "VSS", ["XMNTIMERRESET", "XMNTIMEOUT", "XMNFREECLEAR", "XMNFREEB", "XMNFREEOK", "XMNSH", "XMNSHOFF",
+                       "XMNSHINV", "XMNENB", "XMNBIAS", "XMNUP", "XMNBIASLOW", "XMNARMINV", "XMNREADY", "XMNHOLD",
+                       "XMNSETB1", "XMNSETB2", "XMNSETB3"])]),
+    Row([("n", "VDDC", ["XMPTIMERON", "XMPTIMEOUT", "XMPFREESET", "XMPFREEEN", "XMPFREEB", "XMPFREEOK", "XMPSHEN",
+                        "XMPSH", "XMPSHINV", "XMPENB", "XMPBIASOFF", "XMPBIASLOW", "XMPARMINV", "XMPREADY",
+                        "XMPREADYOFF", "XMPHOLD", "XMPSETB1", "XMPSETB2", "XMPSETB3"])], shift=0.55, facing=True),
+    Row([("p", "VSS", ["XMNOFF", "XMNGATELOW", "XMNSHPULL", "XMNDRIVE", "XMNQ", "XMNKEEP", "XMNSETFREE", "XMNSET",
+                       "XMNSETHOLD", "XMNSETREADY", "XMNENABLE", "XMNKEEPT", "XMNKEEPE", "XMNKEEPARM"])], shift=14.0),
+    Row([("n", "VDDC", ["XMPGATELOW", "XMPDRIVEEN", "XMPDRIVE", "XMPQ", "XMPSHBREAK", "XMPENABLE", "XMPKEEPT",
+                        "XMPKEEPE", "XMPKEEP", "XMPKEEPARM", "XMPSET", "XMPSETHOLD", "XMPSETREADY", "XMPSETFREE"])],
+        shift=15.05, facing=True),
+    # The starve devices are copies of the pair device and flank it, so G stays in this row and the array
+    Row([("p", "VSS", ["XMNREADYSTARVE", "XMNGLOWSTARVEA", "XMNGLOWSTARVEB", "XMNFREESTARVEA", "XMNFREESTARVEB",
+                       "XMNSTARVE", "XMNTRIM2", "dummy", "XMNREF", "XMNSENSE", "XMNSENSE", "XMNREF", "dummy",
+                       "XMNCLAMP", "XMNTRIM0", "XMNTRIM1", "XMNGAIN"])], shift=4.0),
+    # Unit fingers of PB in one array, in pairs that share a drain. REF and SENSE are common-centroid in the first
+    # row, with SENSE's fingers together so that D stays short, and BIAS is split about the same centre in the second.
+    Row([("n", "VDDC", ["dummy", "XMPREF", "XMPREF", "XMPSENSE", "XMPSENSE", "XMPSENSE", "XMPSENSE", "XMPREF",
+                        "XMPREF", "dummy", "XMPPUSHREADY", "XMPPUSHQ", "XMPPUSH", "XMPGAIN"])], shift=3.6,
+        facing=True),
+    Row([("n", "VDDC", ["dummy", "XMPTIMERA", "XMPTIMERB", "XMPUPA", "XMPUPB", "XMPTRIM2", "XMPBIAS", "XMPTRIM0",
+                        "XMPTRIM1", "XMPBIAS", "XMPREADYSRC", "dummy"])],
+        shift=3.6),
+    Row([("cap", None, ["XCTIMER", "XCFREE"])]),
 ]
-COMPARATOR_PORTS = ["VSS", "VDDC", "REF", "EN", "IB", "T0", "T1", "T2", "HOLD", "GATE", "SENSE"]
 
+COMPARATOR_PORTS = ["VSS", "VDDC", "REF", "EN", "IB", "T0", "T1", "T2", "HOLD", "GATE", "SENSE"]
+COMPARATOR_LANES = {"CT": 0.4, "FREE": 2.4}
+COMPARATOR_QUIET = ("D", "E", "G", "GATE", "QB")
+
+# GATE1's devices at the left and GATE2's at the right, next to their comparators
 HOLDOFF = [
-    ("p", "VSS", ["XMNN1", "XMNN2", "XMON", "XMAN1", "XMAN2", "XMHN", "XMPASS"], 0),
-    ("n", "VDDC", ["XMNP1", "XMNP2", "XMOP", "XMAP1", "XMAP2", "XMHP", "XMSET", "XMOFF", "XMD", "XMQ"], 0),
+    Row([("p", "VSS", ["XMNN1", "XMON", "XMAN1", "XMAN2", "XMHN", "XMPASS", "XMNN2"])]),
+    Row([("n", "VDDC", ["XMNP1", "XMOP", "XMAP1", "XMAP2", "XMHP", "XMSET", "XMOFF", "XMD", "XMQ", "XMNP2"])], shift=0.85,
+        facing=True),
     # Ramp devices two rows away from the gates
-    ("p", "VSS", ["XMCLR", "XMCMP"], 0),
-    ("n", "VDDC", ["XMK1", "XMK2", "XMT"], 0),
-    ("cap", None, ["XCT"], 0),
+    Row([("p", "VSS", ["XMCLR", "XMCMP"])]),
+    Row([("n", "VDDC", ["XMK1", "XMK2", "XMT"])], shift=1.8, facing=True),
+    Row([("cap", None, ["XCT"])]),
 ]
 HOLDOFF_PORTS = ["VSS", "VDDC", "IB", "HOLD", "GATE1", "GATE2"]
 
-# Top channel, bottom up: the power path nearest the power stage
-TOP_TRACKS = ["VSS", "INP", "INN", "VSTORE", "GATE1", "GATE2", "HOLD", "VDDC", "COMP_EN", "IB1", "IB2", "IB3",
-              "TRIM_T0", "TRIM_T1", "TRIM_T2"]
+# Top channel nets. The channel orders them by their stubs, with the power path nearest the power stage, and this
+# order breaks ties.
+TOP_TRACKS = ["VSS", "INP", "INN", "VSTORE", "IB1", "IB2", "IB3", "TRIM_T0", "TRIM_T1", "TRIM_T2", "HOLD", "COMP_EN",
+              "VDDC", "GATE1", "GATE2"]
 
 
 def label(cell, net, low, high, x):
@@ -357,18 +611,27 @@ def core():
     found = subcircuits("bound_core", "bound_comparator", "bound_holdoff")
     top = layout.create_cell("bound_core")
     comparator, comparator_ports, comparator_width = block(
-        "bound_comparator", COMPARATOR, found["bound_comparator"]["parts"], COMPARATOR_PORTS)
+        "bound_comparator", COMPARATOR, found["bound_comparator"]["parts"], COMPARATOR_PORTS, COMPARATOR_LANES,
+        COMPARATOR_QUIET)
     holdoff, holdoff_ports, holdoff_width = block(
         "bound_holdoff", HOLDOFF, found["bound_holdoff"]["parts"], HOLDOFF_PORTS)
     parts = found["bound_core"]["parts"]
 
-    # Place the switches beside the PMOS pair in the power stage's outer ring
-    power, pins, x, height = layout.create_cell("bound_power"), [], 1.41, 0.0
+    # Place the switches beside the PMOS pair in the power stage's outer ring, level with its top, so that their
+    # gate stubs to the top channel stay short
+    power, pins, x, drawn = layout.create_cell("bound_power"), [], 1.41, []
     for kind, net, entries in (("p", "VSS", ["XMN1"]), ("n", "VSTORE", ["XMP1", "XMP2"]), ("p", "VSS", ["XMN2"])):
-        found_pins, x, group_top = place_group(power, x, 1.41, kind, net, entries, parts, {entry: 1 for entry in entries}, True)
-        pins += found_pins
-        x, height = x + 2.0, max(height, group_top)
-    pins.append(ring(power, 0.0, 0.0, x - 0.59, height + 1.0, "p", "VSS"))
+        scratch = layout.create_cell("scratch")
+        found_pins, x, group_top = place_group(scratch, x, 0.0, kind, net, entries, parts, {entry: 1 for entry in entries}, True)
+        drawn.append((scratch, found_pins, group_top))
+        x += 2.0
+    height = 1.41 + max(group_top for _, _, group_top in drawn)
+    for scratch, found_pins, group_top in drawn:
+        lift = height - group_top
+        power.insert(db.DCellInstArray(scratch.cell_index(), db.DTrans(0.0, lift))).flatten()
+        layout.delete_cell(scratch.cell_index())
+        pins += [Pin(pin.net, pin.x, snap(pin.y + lift), pin.width, pin.layer) for pin in found_pins]
+    pins.append(ring(power, 0.0, 0.0, x - 0.59, height + 1.1, "p", "VSS"))
     width = 2 * comparator_width + holdoff_width + 6.0
     shift = snap((width - x) / 2)
     top.insert(db.DCellInstArray(power.cell_index(), db.DTrans(shift, 0.0)))

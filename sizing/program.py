@@ -10,6 +10,7 @@ from pathlib import Path
 
 import numpy as np
 from scipy.optimize import minimize
+from scipy.special import lambertw
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import fit  # noqa: E402
@@ -34,11 +35,18 @@ PASS = (0.42, 0.15)
 DRIVE_P = (0.84, 0.15)
 SWITCH = (3.5, 0.15)
 HOLDOFF_INPUT = (0.42, 1.0)
-STARVE_FINGERS = 2
-WIRE_D = 2.0
-WIRE_E = 2.0
-WIRE_GATE = 5.0
+STARVE_FINGERS = 1
 MIN_WIDTH = 0.42
+
+# E at which QB crosses VDDC/2 at 1.5 V, from DC sweeps of the set and keep stacks (python3 sizing/stacks.py).
+# Both stacks of four NMOS against two PMOS trip well below VDDC/2, at 0.605 V on a rising E and 0.603 V on a
+# falling one.
+STACK_TRIP = 0.60
+
+# Wiring on D, E and the switch gate, fF, from the extraction of the drawn core (comparator 2)
+WIRE_D = 19.7
+WIRE_E = 16.4
+WIRE_GATE = 23.6
 
 
 class Infeasible(RuntimeError):
@@ -51,8 +59,8 @@ class Specification:
     bias: float = 10e-9
     step: float = 0.020
     ramp: float = 200.0
-    # Each edge is designed to 8 us so that the model's error stays inside the 10 us budget
-    delay: float = 8e-6
+    # Each edge is designed to 9 us, so that a model error of up to 11 % stays inside the 10 us budget
+    delay: float = 9e-6
     sigma: float = 3.5e-3
     systematic: float = 3e-3
     current: float = 60e-9
@@ -65,6 +73,8 @@ class Bounds:
     width: tuple = fit.REGION["width"]
     length: tuple = fit.REGION["length"]
     gain_length: tuple = (0.5, 8.0)
+    # A short unit keeps the PMOS array, and with it the wiring on D, within the estimate above
+    unit_length: tuple = (1.0, 2.0)
 
 
 NAMES = ["pair_current", "gain_current", "wn", "ln", "wp", "lp", "lgain"]
@@ -99,7 +109,8 @@ class Comparator:
 
         The figures are posynomials of the sizes and currents except the drain lag,
         whose sum in the denominator a GP solver would condense to a monomial about
-        the current point; SLSQP takes it as it stands.
+        the current point, and the gain node's exponential discharge; SLSQP takes
+        both as they stand.
         """
         current, gain_current, wn, ln, wp, lp, lgain = x
         spec = self.spec
@@ -124,15 +135,16 @@ class Comparator:
         idle = spec.bias + pair + gain
         active = spec.bias + 2 * pair + gain
 
-        # Node capacitances, fF
+        # Node capacitances, fF. The array draws the PMOS fingers in pairs that share a drain, so a finger
+        # brings half a unit drain, which leaves out half of the fingers' gate-drain overlap.
         gain_gate = self.n("cgg_f", d["wgain"], lgain, gain_current)
         gain_gate_on = self.n("cgg_on_f", d["wgain"], lgain, gain_current)
         logic_gate = 0.5 * (self.n("cgg_on_f", *LOGIC, off) + self.p("cgg_on_f", *LOGIC, off))
-        drain_d = (self.n("cdb_f", wn, ln, off) + pair_fingers * self.p("cdb_f", wp, lp, off)
+        drain_d = (self.n("cdb_f", wn, ln, off) + pair_fingers / 2 * self.p("cdb_f", wp, lp, off)
                    + 3 * self.n("cdb_f", *PASS, off) + WIRE_D)
         c_d_fall = drain_d + 0.5 * (gain_gate + gain_gate_on)
         c_d_rise = drain_d + gain_gate
-        c_e = (self.n("cdb_f", d["wgain"], lgain, off) + gain_fingers * self.p("cdb_f", wp, lp, off)
+        c_e = (self.n("cdb_f", d["wgain"], lgain, off) + gain_fingers / 2 * self.p("cdb_f", wp, lp, off)
                + 4 * logic_gate + WIRE_E)
         c_gate = (self.n("cgg_on_f", *SWITCH, off) + self.p("cdb_f", *DRIVE_P, off)
                   + 2 * self.n("cdb_f", *PASS, off) + 2 * logic_gate + WIRE_GATE
@@ -141,15 +153,17 @@ class Comparator:
         # Turn-on: large-signal step current of the common-gate stage
         step_current = pair * (math.exp(spec.step * gms / current) - 1)
         t_on_d = c_d_fall * 1e-15 * (spec.supply - vgs) / step_current
-        t_on_e = c_e * 1e-15 * spec.supply / 2 / gain
+        t_on_e = c_e * 1e-15 * STACK_TRIP / gain
 
         # Turn-off: the drain node lags the ramp by C/(gds_n + gds_p), then the gain
-        # stage's current grows as exp(t/tau) and empties the gain node
+        # stage's current grows as exp(t/tau) and empties the gain node, which takes
+        # x tau with exp(x) - 1 - x = C_E dV / (I tau)
         lag = c_d_rise * 1e-15 / (gds_n + gds_p)
         slew = spec.ramp * gms / (gds_n + gds_p)
         tau = gain_current / self.n("gm_s", d["wgain"], lgain, gain_current) / slew
         t_off_d = lag
-        t_off_e = math.sqrt(2 * c_e * 1e-15 * spec.supply / 2 * tau / gain)
+        charge = c_e * 1e-15 * (spec.supply - STACK_TRIP) / (gain * tau)
+        t_off_e = tau * float(-lambertw(-math.exp(-1 - charge), -1).real - 1 - charge)
         t_off_gate = c_gate * 1e-15 * spec.supply / 2 / (STARVE_FINGERS * pair)
 
         # Offset
@@ -195,7 +209,7 @@ def solve(models, spec=None, bounds=None, starts=12, seed=1):
     bounds = bounds or Bounds()
     comparator = Comparator(models, spec)
     limits = [bounds.current, bounds.current, bounds.width, bounds.length,
-              bounds.width, bounds.length, bounds.gain_length]
+              bounds.width, bounds.unit_length, bounds.gain_length]
     log_limits = [(math.log(a), math.log(b)) for a, b in limits]
     generator = np.random.default_rng(seed)
 
@@ -272,15 +286,16 @@ def devices(design, spec):
         "XMPREF": (pair * wp, lp, pair), "XMPSENSE": (pair * wp, lp, pair),
         "XMNREF": (wn, ln, 1), "XMNSENSE": (wn, ln, 1),
         "XMNSTARVE": (STARVE_FINGERS * wn, ln, STARVE_FINGERS),
-        "XMNGLOWSTARVE": (wn, ln, 1),
         "XMPGAIN": (gain * wp, lp, gain),
         "XMNGAIN": (wgain, design["lgain"], 1),
     }
-    # Trim and timer legs are two series fingers, about half a finger's current
-    for name in ("XMPTRIM0", "XMPTRIM1", "XMPTRIM2", "XMPTIMER"):
+    # Arming and FREE clearing legs are two pair devices in series, about half the pair current, and the timer
+    # leg is two unit fingers in series
+    for name, unit in (("XMNGLOWSTARVE", (wn, ln, 1)), ("XMNFREESTARVE", (wn, ln, 1)), ("XMPTIMER", (wp, lp, 1))):
         for suffix in ("A", "B"):
-            sizes[name + suffix] = (wp, lp, 1)
-    sizes["XMPREADYSRC"] = (wp, lp, 1)
+            sizes[name + suffix] = unit
+    for name in ("XMPTRIM0", "XMPTRIM1", "XMPTRIM2", "XMPREADYSRC", "XMPUPA", "XMPUPB"):
+        sizes[name] = (wp, lp, 1)
     sizes["XMPPUSH"] = (2 * wp, lp, 2)
     return {name: {"W": round(w, 2), "L": round(l, 2), "nf": nf} for name, (w, l, nf) in sizes.items()}
 

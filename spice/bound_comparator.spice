@@ -4,7 +4,7 @@
 
 * Bias diode and enable
 * four fingers of the program's PMOS unit carry IB, and every mirror counts whole fingers
-XMPBIAS PB PB VDDC VDDC sky130_fd_pr__pfet_01v8 W=4 L=5.05 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32
+XMPBIAS PB PB VDDC VDDC sky130_fd_pr__pfet_01v8 W=4 L=2 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32
 * EN low opens the IB path and pulls PB to VDDC, which cuts every branch
 XMNBIAS PB EN IB VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPBIASOFF PB EN VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -14,8 +14,8 @@ XMNENB ENB EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.
 * Bias detector
 * BIASLOW holds the driver off until half a finger of the bias has charged UP, so the gate cannot
 * drift up through the pull-up's leakage while the starved pull-down still has no current
-XMPUPA UPA PB VDDC VDDC sky130_fd_pr__pfet_01v8 W=1 L=5.05 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPUPB UP PB UPA VDDC sky130_fd_pr__pfet_01v8 W=1 L=5.05 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPUPA UPA PB VDDC VDDC sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPUPB UP PB UPA VDDC sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * long to keep its leakage well under the half-finger current at ff, 70 C
 XMNUP UP ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPBIASLOW BIASLOW UP VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -23,35 +23,32 @@ XMNBIASLOW BIASLOW UP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.121
 
 * Common-gate pair
 * PMOS sources: finger size and count from the program (sigma, headroom)
-XMPREF G PB VDDC VDDC sky130_fd_pr__pfet_01v8 W=3 L=5.05 nf=3 ad=0.87 as=0.87 pd=7.74 ps=7.74
+XMPREF G PB VDDC VDDC sky130_fd_pr__pfet_01v8 W=8 L=2 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64
 * input pair: W and L from the program (offset area against drain capacitance)
-XMNREF G G REF VSS sky130_fd_pr__nfet_01v8 W=1.71 L=1.1 nf=1 ad=0.4959 as=0.4959 pd=4 ps=4
-XMPSENSE D PB VDDC VDDC sky130_fd_pr__pfet_01v8 W=3 L=5.05 nf=3 ad=0.87 as=0.87 pd=7.74 ps=7.74
-XMNSENSE D G SENSE VSS sky130_fd_pr__nfet_01v8 W=1.71 L=1.1 nf=1 ad=0.4959 as=0.4959 pd=4 ps=4
+XMNREF G G REF VSS sky130_fd_pr__nfet_01v8 W=1.86 L=1.03 nf=1 ad=0.5394 as=0.5394 pd=4.3 ps=4.3
+XMPSENSE D PB VDDC VDDC sky130_fd_pr__pfet_01v8 W=8 L=2 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64
+XMNSENSE D G SENSE VSS sky130_fd_pr__nfet_01v8 W=1.86 L=1.03 nf=1 ad=0.5394 as=0.5394 pd=4.3 ps=4.3
 * keeps D within a diode drop of VSS while the body diode conducts
 XMNCLAMP VSS VSS D VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Gain stage
 * finger count and MNGAIN from the program, which trips near the pair's own VGS
-XMPGAIN E PB VDDC VDDC sky130_fd_pr__pfet_01v8 W=2 L=5.05 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
-XMNGAIN E D VSS VSS sky130_fd_pr__nfet_01v8 W=1.02 L=0.98 nf=1 ad=0.2958 as=0.2958 pd=2.62 ps=2.62
+XMPGAIN E PB VDDC VDDC sky130_fd_pr__pfet_01v8 W=3 L=2 nf=3 ad=0.87 as=0.87 pd=7.74 ps=7.74
+XMNGAIN E D VSS VSS sky130_fd_pr__nfet_01v8 W=1.01 L=1.49 nf=1 ad=0.2929 as=0.2929 pd=2.6 ps=2.6
 
 * Trim legs
-* two program unit fingers in series give about half a finger, 4 to 5 mV a step
-XMPTRIM0A X0A PB VDDC VDDC sky130_fd_pr__pfet_01v8 W=1 L=5.05 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPTRIM0B X0 PB X0A VDDC sky130_fd_pr__pfet_01v8 W=1 L=5.05 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* one program unit finger against the pair's source transconductance, about 4 mV a step
+XMPTRIM0 X0 PB VDDC VDDC sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNTRIM0 X0 T0 D VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPTRIM1A X1A PB VDDC VDDC sky130_fd_pr__pfet_01v8 W=1 L=5.05 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPTRIM1B X1 PB X1A VDDC sky130_fd_pr__pfet_01v8 W=1 L=5.05 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPTRIM1 X1 PB VDDC VDDC sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNTRIM1 X1 T1 D VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPTRIM2A X2A PB VDDC VDDC sky130_fd_pr__pfet_01v8 W=1 L=5.05 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPTRIM2B X2 PB X2A VDDC sky130_fd_pr__pfet_01v8 W=1 L=5.05 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPTRIM2 X2 PB VDDC VDDC sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNTRIM2 X2 T2 G VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Turn-off push
 * while Q is low and READY is still low, two fingers into D make the turn-off regenerative, so the
 * rising switch resistance cannot pull the comparator back on; the leg is off when idle and when on
-XMPPUSH PUSHA PB VDDC VDDC sky130_fd_pr__pfet_01v8 W=2 L=5.05 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
+XMPPUSH PUSHA PB VDDC VDDC sky130_fd_pr__pfet_01v8 W=2 L=2 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
 XMPPUSHQ PUSHB Q PUSHA VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPPUSHREADY D READY PUSHB VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -86,26 +83,28 @@ XMNQ Q QB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218
 
 * Minimum on-time
 * timer reset follows GATE, which falls only after QB has settled high
-* GLOW falls through a copy of the pair current, which sets the arming delay
+* GLOW falls through two pair devices in series, about half the pair current, which sets the arming delay
 XMPGATELOW GLOW GATE VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNGATELOW GLOW GATE NGLOW VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNGLOWSTARVE NGLOW G VSS VSS sky130_fd_pr__nfet_01v8 W=1.71 L=1.1 nf=1 ad=0.4959 as=0.4959 pd=4 ps=4
+XMNGLOWSTARVEA NGLOW G NGLOW2 VSS sky130_fd_pr__nfet_01v8 W=1.86 L=1.03 nf=1 ad=0.5394 as=0.5394 pd=4.3 ps=4.3
+XMNGLOWSTARVEB NGLOW2 G VSS VSS sky130_fd_pr__nfet_01v8 W=1.86 L=1.03 nf=1 ad=0.5394 as=0.5394 pd=4.3 ps=4.3
 XMPARMINV ARM GLOW VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNARMINV ARM GLOW VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * READY returns about 1 us after GATE is down (9 to 24 us with the drawn wiring), so the switch's own turn-off
 * transient cannot set the comparator again before the hold-off has seen the gate fall
-XMPREADYSRC RS PB VDDC VDDC sky130_fd_pr__pfet_01v8 W=1 L=5.05 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPREADYSRC RS PB VDDC VDDC sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPREADY READY ARM RS VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * READY falls only through a starve device on G, reaching half supply about 1 us after ARM at tt, so that ARM is
 * at the rail and the keep stack holds QB before the set stack lets go. A plain pull-down beat the half-finger
 * pull-up at ARM of 0.55 V at ff, 70 C, and QB went back high.
 XMNREADY READY ARM NREADYFALL VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNREADYSTARVE NREADYFALL G VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 4 um long, so that READY stays slower than ARM with 20 nA in the pair
+XMNREADYSTARVE NREADYFALL G VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * EN low holds READY high, where its source has no current, so the gate that it drives draws none
 XMPREADYOFF READY EN VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * half a finger into 400 fF gives about 150 us
-XMPTIMERA TSA PB VDDC VDDC sky130_fd_pr__pfet_01v8 W=1 L=5.05 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPTIMERB TS PB TSA VDDC sky130_fd_pr__pfet_01v8 W=1 L=5.05 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPTIMERA TSA PB VDDC VDDC sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPTIMERB TS PB TSA VDDC sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPTIMERON CT GLOW TS VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNTIMERRESET CT GLOW VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCTIMER CT VSS sky130_fd_pr__cap_mim_m3_1 W=14 L=14
@@ -144,10 +143,11 @@ XMNSETB3 NSB2 READY VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218
 * set, enable-set and clear devices 1 um long, for low leakage off the capacitor
 XMPFREESET FREE SETB VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPFREEEN FREE EN VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* clear through a copy of the pair device on G, some 25 us onto XCFREE, so that FREEOK falls long after the keep
+* clear through two pair devices in series on G, some 20 us onto XCFREE, so that FREEOK falls long after the keep
 * stack holds QB and well inside the minimum on-time
 XMNFREECLEAR FREE ARM NFREECLEAR VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNFREESTARVE NFREECLEAR G VSS VSS sky130_fd_pr__nfet_01v8 W=1.71 L=1.1 nf=1 ad=0.4959 as=0.4959 pd=4 ps=4
+XMNFREESTARVEA NFREECLEAR G NFREECLEAR2 VSS sky130_fd_pr__nfet_01v8 W=1.86 L=1.03 nf=1 ad=0.5394 as=0.5394 pd=4.3 ps=4.3
+XMNFREESTARVEB NFREECLEAR2 G VSS VSS sky130_fd_pr__nfet_01v8 W=1.86 L=1.03 nf=1 ad=0.5394 as=0.5394 pd=4.3 ps=4.3
 * about 200 fF, so that 20 pA of leakage moves it by only 0.25 V in a 2.5 ms half-cycle
 XCFREE FREE VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 * buffer, long at the input for the slow leakage drift
@@ -161,9 +161,9 @@ XMNFREEOK FREEOK FREEB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1
 * the series enable device keeps the pull-up off until the bias is up, even when VDDC is too low for the logic
 XMPDRIVEEN DRIVE BIASLOW VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMPDRIVE GATE QB DRIVE VDDC sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* pull-down starved by two copies of the pair device (program), about 1 us gate fall
+* pull-down starved by one copy of the pair device (program), about 1.5 us gate fall
 XMNDRIVE GATE QB NSTARVE VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNSTARVE NSTARVE G VSS VSS sky130_fd_pr__nfet_01v8 W=3.42 L=1.1 nf=2 ad=0.9918 as=0.9918 pd=8 ps=8
+XMNSTARVE NSTARVE G VSS VSS sky130_fd_pr__nfet_01v8 W=1.86 L=1.03 nf=1 ad=0.5394 as=0.5394 pd=4.3 ps=4.3
 XMNSHPULL NSTARVE SH VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * holds GATE at VSS while EN is low and the bias is still settling
 XMNOFF GATE BIASLOW VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
