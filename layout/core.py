@@ -563,9 +563,9 @@ COMPARATOR = [
                         "XMPKEEPE", "XMPKEEP", "XMPKEEPARM", "XMPSET", "XMPSETHOLD", "XMPSETREADY", "XMPSETFREE"])],
         shift=15.05, facing=True),
     # The starve devices are copies of the pair device and flank it, so G stays in this row and the array
-    Row([("p", "VSS", ["XMNREADYSTARVE", "XMNGLOWSTARVEA", "XMNGLOWSTARVEB", "XMNFREESTARVEA", "XMNFREESTARVEB",
-                       "XMNSTARVE", "XMNTRIM2", "dummy", "XMNREF", "XMNSENSE", "XMNSENSE", "XMNREF", "dummy",
-                       "XMNCLAMP", "XMNTRIM0", "XMNTRIM1", "XMNGAIN"])], shift=4.0),
+    Row([("p", "VSS", ["XMNREADYSTARVE", "XMNGLOWSTARVE", "XMNFREESTARVEA", "XMNFREESTARVEB", "XMNSTARVE",
+                       "XMNTRIM2", "dummy", "XMNREF", "XMNSENSE", "XMNSENSE", "XMNREF", "dummy", "XMNCLAMP",
+                       "XMNTRIM0", "XMNTRIM1", "XMNGAIN"])], shift=4.0),
     # Unit fingers of PB in one array, in pairs that share a drain. REF and SENSE are common-centroid in the first
     # row, with SENSE's fingers together so that D stays short, and BIAS is split about the same centre in the second.
     Row([("n", "VDDC", ["dummy", "XMPREF", "XMPREF", "XMPSENSE", "XMPSENSE", "XMPSENSE", "XMPSENSE", "XMPREF",

@@ -286,12 +286,13 @@ def devices(design, spec):
         "XMPREF": (pair * wp, lp, pair), "XMPSENSE": (pair * wp, lp, pair),
         "XMNREF": (wn, ln, 1), "XMNSENSE": (wn, ln, 1),
         "XMNSTARVE": (STARVE_FINGERS * wn, ln, STARVE_FINGERS),
+        "XMNGLOWSTARVE": (wn, ln, 1),
         "XMPGAIN": (gain * wp, lp, gain),
         "XMNGAIN": (wgain, design["lgain"], 1),
     }
-    # Arming and FREE clearing legs are two pair devices in series, about half the pair current, and the timer
-    # leg is two unit fingers in series
-    for name, unit in (("XMNGLOWSTARVE", (wn, ln, 1)), ("XMNFREESTARVE", (wn, ln, 1)), ("XMPTIMER", (wp, lp, 1))):
+    # The FREE clearing leg is two pair devices in series, about half the pair current, and the timer leg is two
+    # unit fingers in series
+    for name, unit in (("XMNFREESTARVE", (wn, ln, 1)), ("XMPTIMER", (wp, lp, 1))):
         for suffix in ("A", "B"):
             sizes[name + suffix] = unit
     for name in ("XMPTRIM0", "XMPTRIM1", "XMPTRIM2", "XMPREADYSRC", "XMPUPA", "XMPUPB"):

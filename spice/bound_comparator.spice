@@ -83,11 +83,11 @@ XMNQ Q QB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218
 
 * Minimum on-time
 * timer reset follows GATE, which falls only after QB has settled high
-* GLOW falls through two pair devices in series, about half the pair current, which sets the arming delay
+* GLOW falls through a copy of the pair current, which sets the arming delay. It arms within about 1 us, before
+* the comparator can let the gate go on the drain's step at turn-on with the offset three sigma early.
 XMPGATELOW GLOW GATE VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNGATELOW GLOW GATE NGLOW VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNGLOWSTARVEA NGLOW G NGLOW2 VSS sky130_fd_pr__nfet_01v8 W=1.86 L=1.03 nf=1 ad=0.5394 as=0.5394 pd=4.3 ps=4.3
-XMNGLOWSTARVEB NGLOW2 G VSS VSS sky130_fd_pr__nfet_01v8 W=1.86 L=1.03 nf=1 ad=0.5394 as=0.5394 pd=4.3 ps=4.3
+XMNGLOWSTARVE NGLOW G VSS VSS sky130_fd_pr__nfet_01v8 W=1.86 L=1.03 nf=1 ad=0.5394 as=0.5394 pd=4.3 ps=4.3
 XMPARMINV ARM GLOW VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNARMINV ARM GLOW VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * READY returns about 1 us after GATE is down (9 to 24 us with the drawn wiring), so the switch's own turn-off
