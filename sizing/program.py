@@ -286,7 +286,6 @@ def devices(design, spec):
         "XMPREF": (pair * wp, lp, pair), "XMPSENSE": (pair * wp, lp, pair),
         "XMNREF": (wn, ln, 1), "XMNSENSE": (wn, ln, 1),
         "XMNSTARVE": (STARVE_FINGERS * wn, ln, STARVE_FINGERS),
-        "XMNGLOWSTARVE": (wn, ln, 1),
         "XMPGAIN": (gain * wp, lp, gain),
         "XMNGAIN": (wgain, design["lgain"], 1),
     }

@@ -83,11 +83,12 @@ XMNQ Q QB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218
 
 * Minimum on-time
 * timer reset follows GATE, which falls only after QB has settled high
-* GLOW falls through a copy of the pair current, which sets the arming delay. It arms within about 1 us, before
-* the comparator can let the gate go on the drain's step at turn-on with the offset three sigma early.
+* GLOW falls through 0.7 of the pair device on G, about 14 nA, which sets the arming delay. Half the pair current
+* armed too late to hold a three-sigma early comparator on at the drain's step after turn-on, and the whole of it
+* let one long simulator step at the end of a hold-off land in the on state.
 XMPGATELOW GLOW GATE VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNGATELOW GLOW GATE NGLOW VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNGLOWSTARVE NGLOW G VSS VSS sky130_fd_pr__nfet_01v8 W=1.86 L=1.03 nf=1 ad=0.5394 as=0.5394 pd=4.3 ps=4.3
+XMNGLOWSTARVE NGLOW G VSS VSS sky130_fd_pr__nfet_01v8 W=1.3 L=1.03 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
 XMPARMINV ARM GLOW VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNARMINV ARM GLOW VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * READY returns about 1 us after GATE is down (9 to 24 us with the drawn wiring), so the switch's own turn-off
