@@ -50,10 +50,11 @@ extraction of comparator 2 on the drawn core.
 | Active current | 60 nA |
 | PMOS VSG, for headroom at 1.1 V | 0.85 V |
 
-The gate's pull-down and the arming leg are starved by one copy of the pair device, and the FREE clearing leg by two
-copies in series, so that the gate's fall and FREE's clearing stay close to those of the first sizing, whose pair
-carried 7.5 nA. The on state arms within about 1 us, before a comparator three sigma early can let the gate go on the
-drain's step at turn-on.
+The gate's pull-down is starved by one copy of the pair device and the FREE clearing leg by two copies in series, so
+that the gate's fall and FREE's clearing stay close to those of the first sizing, whose pair carried 7.5 nA. The arming
+leg is 0.7 of the pair device (about 14 nA). With half the pair current a comparator three sigma early let its gate go
+on the drain's step right after turn-on, before the on state was armed, and with the whole of it one 2 us simulator
+step at the end of a hold-off landed in the on state in one of the 60 mismatch samples.
 
 ## Results at tt, 1.5 V, 25 C
 
@@ -65,7 +66,7 @@ drain's step at turn-on.
 | Offset sigma | 3.46 mV | |
 
 The simulated delays and currents come from `signoff sim signoff/bound.toml sizing --corner tt --samples 0` on commit
-ada42b1, which reads errors of 3.0 % on the current and 6.5 % on the delay. The offset bench has not been run on these
+e98c8e8, which reads errors of 3.0 % on the current and 6.5 % on the delay. The offset bench has not been run on these
 sizes for its 300-sample sigma.
 
 | Net | Program's wiring | Extracted wiring |
@@ -92,7 +93,7 @@ program's estimates of 2 fF on D, 2 fF on E and 5 fF on the switch gate. Three a
 |---|---|---|---|---|
 | Program rerun with the extracted wiring in place of the estimates | 78dd73a | 33.5, 37.0, 29.3 fF | 12.1 us, 20.6 us | 291 %, and the program finds no sizing within its 8 us delay limits |
 | Comparator floor plan redrawn so that every device on D, E and G sits in the pair's row or the PMOS array, with shared channels (not kept) | cd5708a | 18.0, 10.4, 20.9 fF | 6.67 us, 14.94 us | 115 % |
-| Fits at the operating drain voltages, a resize for the drawn wiring, and a third floor plan | ada42b1 | 17.9, 16.3, 23.5 fF | 3.80 us, 8.34 us | 6.5 % |
+| Fits at the operating drain voltages, a resize for the drawn wiring, and a third floor plan | e98c8e8 | 17.9, 16.3, 23.5 fF | 3.80 us, 8.34 us | 6.5 % |
 
 The second floor plan was not kept. With the set stack split between the pair's row and the logic rows, its inner
 nodes coupled and a comparator turned on at the end of a hold-off, and with the stack gathered beside E, QB grew to
