@@ -50,6 +50,7 @@ signoff:
 # Device sweeps behind the geometric program
 sweeps:
 	$(PYTHON) sizing/sweep.py
+	$(PYTHON) sizing/stacks.py
 
 # Comparator sizes from the committed sweeps
 sizing:

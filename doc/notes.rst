@@ -202,6 +202,27 @@ Clearing FREE opened the same race.
    the gate rises, inside the 150 us minimum on-time. A first version cleared FREE from an inverter on READY, which
    loaded READY and slowed its return at tt from 0.96 us to 1.34 us, so it was dropped.
 
+The turn-on model was 14 % slow against the schematic with wire loads.
+   The set stack, four NMOS against two PMOS, pulls QB down with E at 0.605 V rather than at half of VDDC.
+   sizing/stacks.py now sweeps both stacks, and the program takes their trip point of 0.60 V.
+
+The turn-off model gave E's discharge as 2.6 us against 1.1 us simulated.
+   Its square-root form assumed a current that grows linearly. The program now solves exp(x) - 1 - x = C dV/(I tau)
+   exactly.
+
+A DC sweep of the keep stack read a trip point of 0.98 V.
+   Q makes the stack a latch, and the solver settled on a metastable point with QB at 0.72 V. Each sweep now starts in
+   its own edge's state through .nodeset.
+
+The resized comparator needed its arming leg set between two failures.
+   With the pair at 20 nA the comparator is fast enough to let the gate go on the drain's step at turn-on. With ARM's
+   starve device at two pair devices in series (about 10 nA), stability_early counted two turn-ons at trims 1 and 3,
+   because the gate fell 3 us after turn-on, before the on state was armed, and FREE was never cleared. With one pair
+   device (20 nA), sample 21 of the mismatch row at trim 3 counted two: at the end of a hold-off, with E and FREEOK
+   both low, one 0.8 us solver step landed in the on state, which the keep stack then held. At 0.7 of the pair device
+   (about 14 nA) every early-trim run and all 60 mismatch samples read one turn-on per cycle at tt, at a relative
+   tolerance of 1e-3. The window is narrow, and the other corners rest on the sign-off run.
+
 Power stage
 -----------
 
@@ -274,7 +295,27 @@ Gathering the set stack beside E slowed QB, and the band bench counted overlaps.
    With XMNSETFREE, XMNSET and XMNSETHOLD in the pair's row, QB ran the height of the cell at 50.9 fF against 36 fF
    before. Every mismatch sample and the enable step then counted one turn-on, but at ss_cold with VSTORE held at
    1.05 V the band bench found a gate still above half of VSTORE when its drain rose, 8 times in four cycles. The
-   redrawn floor plan was therefore not kept, and the core is drawn with the first floor plan again.
+   redrawn floor plan was therefore not kept, and the core went back to the first floor plan until the third.
+
+A third floor plan shortened D, E and QB together.
+   The slow logic sits at the bottom, two facing rows above it hold the driver, Q's inverter and both whole stacks,
+   so QB and the stacks' inner nodes stay in one channel, and the pair row faces the first array row, which holds
+   REF, SENSE, the gain fingers and the push leg with SENSE's fingers in the middle. D and G then need no trunk.
+   Per comparator, D went from 33.5 fF to 17.9 fF, E from 37.0 fF to 16.3 fF, G from 62.0 fF to 26.2 fF, GATE2 from
+   29.3 fF to 23.5 fF and QB from 50.9 fF to 17.5 fF, with NFREE and NSET at 2.1 fF and 2.3 fF and 0.39 fF between
+   them. The program's wiring estimates are taken from this extraction.
+
+Channels with one track a net were up to 19 um tall.
+   The NMOS stubs on D ran the whole height, and D carried 30 fF. Tracks that do not overlap now share a level, and
+   power sources are strapped to their own ring, which took D to 23.8 fF. Fingers drawn in drain-sharing pairs, the
+   first array row centred over the pair and the push leg moved into that row took D to 17.9 fF.
+
+Two facing array rings of different lengths failed ct.1_b.
+   The contacts of the shared ring side overlapped without lining up. Rows that share a ring side are drawn to one
+   length.
+
+Stubs of one net meeting from facing rows stopped the layout script.
+   They are now bridged on their track and share one set of vias.
 
 The early stress could not reach the sense devices of an extracted core.
    The efficiency bench shifted the sense devices by name, and the extraction renumbers them, so every stress run
@@ -320,16 +361,19 @@ Steps of 10 us changed which runs turned a comparator on again.
    step size moved the result of such a marginal case, so the benches are back at the 2 us steps with which every row
    had been run before.
 
-The tolerance of 1e-4 made CI too slow, and 1e-3 flipped the hold-off latch.
-   Every bench had run at a relative tolerance of 1e-4, which took an efficiency run 100 s. At 1e-3 it took 41 s
+Looser tolerances flipped latches, so CI stays slow.
+   Every bench runs at a relative tolerance of 1e-4, which takes an efficiency run about 100 s. At 1e-3 it took 41 s
    and read 97.3454 % against 97.3462 % at tt, but in a whole run of the first configuration the hold-off at
    ff_hot lasted 1300.78 us. The waveform shows the step where GATE1 falls: NORG rose from 0.09 V to 1.2 V in one
    96 ns step, and in that same step LIVE fell to zero and RAMP jumped to 1 V, which the ramp's 480 fF cannot do
    through its nA mirror. The solver had landed in the keeper's other stable state, so HOLD never rose and the
-   measure found the next hold-off. At 3e-4 (62 s an efficiency run) the same deck times 257.7 us, as 1e-4 does.
-   A whole run at 3e-4 (commit 8f1a2f8 with the tolerance changed, 6 cores) matched the CI run at 1e-4 on every
-   row, to 0.03 points of efficiency and 0.2 % of the hold-off, with the small peak figures of the dip and band
-   benches within 17 %. It took 162 CPU-minutes against 239, and the configuration now runs at 3e-4.
+   measure found the next hold-off. At 3e-4 (62 s an efficiency run) a whole run on the first floor plan matched the
+   CI run at 1e-4 on every row and took 162 CPU-minutes against 239. On the resized comparator, though, mismatch
+   sample 5 at trim 0 counted two turn-ons of MN1 at 3e-4. In one 7.4 ns step, 20 us after a turn-on, QB rose from
+   0 V to 1.0 V and Q fell to 0.02 V while every device of the keep stack had its gate at a rail, so nothing could
+   have pulled QB up. The same deck reads one turn-on at 1e-4, at 2e-4 and at 3e-4 with trtol of 2.33. A tolerance
+   at which such flips fall by chance is no basis for a sign-off, so the configuration is back at 1e-4, and CI stays
+   above its aim of 200 CPU-minutes.
 
 The sizing bench read 23 % too much idle current through the core.
    Its ideal 10 nA sinks pulled the idle hold-off's bias input below VSS, which opened the hold-off's pass device and

@@ -56,10 +56,12 @@ schematics with junction areas and estimated wire loads.
 
 ![Layout of bound_core](doc/bound_core_layout.png)
 
-The core measures 173.3 um by 194.6 um. Devices sit in rows inside their own tap rings, every terminal rises on a met2
-stub to a met3 channel above its row with one track for each net, and nets that leave a row ride on met4 trunks. Each
-comparator's input pair is drawn as dummy, REF, SENSE, SENSE, REF, dummy, and its 25 PMOS unit fingers sit in one array
-whose middle three columns are a Latin square of REF, SENSE and the bias diode. The comparator is drawn once and placed
+The core measures 185.5 um by 112.8 um. Devices sit in rows inside their own tap rings, every terminal rises on a met2
+stub to a met3 channel beside its row, which facing rows share, and nets that leave a row ride on met4 trunks. Tracks
+of nets that do not overlap share a level, and D, E, G, GATE and QB keep a free level beside them. Each comparator's
+input pair is drawn as dummy, REF, SENSE, SENSE, REF, dummy and faces the first row of its PMOS array. There the eight
+unit fingers of each PMOS source are drawn in drain-sharing pairs as dummy, REF, SENSE, REF, dummy, with SENSE's
+fingers in the middle, and the bias diode's fingers are split about the same centre in the second array row. The comparator is drawn once and placed
 twice, mirrored, with the hold-off between the copies. The power stage sits below in its own ring, with the PMOS pair in
 an n-well on VSTORE. `signoff/bound_core.toml` checks the drawn core alone: both DRC decks, LVS, and the turn-off
 threshold of comparator 2 (row core_offset).
