@@ -122,7 +122,8 @@ Core
 Commands: ``signoff sim benches/crossings.toml holdoff offset --corner ss_hot_low,ff_cold_low,ss_cold_high,ff_hot_low,ss_cold_rclow,ff_hot_rchigh --samples 0``
 and ``signoff sim benches/crossings.toml efficiency --corner`` (the same corners) ``--samples 0 --at vdd=1.1,1.5 --at
 vpk=1.8 --at trim=0 --at early=0``, on commit 78dd73a with the core on its layout's extraction. The efficiency columns
-are at 1.8 V peak with VSTORE held at 1.1 V and at 1.5 V.
+are at 1.8 V peak with VSTORE held at 1.1 V and at 1.5 V. The comparator was resized and the core redrawn after these runs (Comparator
+sizing, third attempt), and the crossings of the core have not been run again on the resized comparator.
 
 .. list-table::
    :header-rows: 1
@@ -231,7 +232,7 @@ Offset over 300 samples
 -----------------------
 
 Command: ``signoff sim signoff/bound.toml offset --corner tt --samples 300``, on commit 2b86832, with the schematic of
-the core before it was drawn. The 300 samples spread from -8.23 mV to 9.90 mV with a sigma of 3.51 mV, so the mean plus and minus three
+the core before it was drawn. It has not been run again on the resized comparator, whose program gives a sigma of 3.46 mV. The 300 samples spread from -8.23 mV to 9.90 mV with a sigma of 3.51 mV, so the mean plus and minus three
 sigma reads -9.39 mV and 11.68 mV, against the row's 20 mV. The sigma matches the geometric program's 3.47 mV.
 
 Peak device voltages

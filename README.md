@@ -68,7 +68,7 @@ threshold of comparator 2 (row core_offset).
 
 ## Results
 
-Every figure below is from the CI run on commit 1bd415b on 2026-12-26 (`.ci/run` on a fresh clone, which runs
+Every figure below is from the CI run on commit 5eb90f3 on 2026-12-26 (`.ci/run` on a fresh clone, which runs
 `signoff run signoff/bound.toml` and `signoff run signoff/bound_core.toml`). Every row whose bench contains the core
 (the power path, the comparators and the hold-off) ran on the core's layout extraction. The reference, the power-on
 detector and the control logic ran as schematics with estimated wire loads, and the Status column, which is the
@@ -78,22 +78,22 @@ configuration, which ended SIGNOFF PASS with zero DRC errors in both decks and a
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Efficiency at the terminals, 1.8 V peak, VSTORE held at 1.5 V | at least 75 | 97.101 | % | sf_hot vdd=1.5 vpk=1.8 | 97.101 | 97.431 | met on the schematic |
-| Efficiency at the terminals, typical (stretch) | at least 85 | 97.346 | % | tt vdd=1.5 vpk=1.8 | 97.346 | 97.346 | met on the schematic (stretch) |
-| Power delivered into VSTORE at 1.5 V from 1.8 V peak, typical | at least 35 | 46.725 | uW | tt vdd=1.5 vpk=1.8 | 46.725 | 46.725 | met on the schematic |
-| Power delivered into VSTORE held at 1.1 V and 1.5 V from 1.8 V peak | at least 35 | 46.182 | uW | sf_hot vdd=1.5 vpk=1.8 | 46.182 | 113.36 | met on the schematic |
+| Efficiency at the terminals, 1.8 V peak, VSTORE held at 1.5 V | at least 75 | 96.993 | % | sf_hot vdd=1.5 vpk=1.8 | 96.993 | 97.339 | met on the schematic |
+| Efficiency at the terminals, typical (stretch) | at least 85 | 97.248 | % | tt vdd=1.5 vpk=1.8 | 97.248 | 97.248 | met on the schematic (stretch) |
+| Power delivered into VSTORE at 1.5 V from 1.8 V peak, typical | at least 35 | 46.789 | uW | tt vdd=1.5 vpk=1.8 | 46.789 | 46.789 | met on the schematic |
+| Power delivered into VSTORE held at 1.1 V and 1.5 V from 1.8 V peak | at least 35 | 46.224 | uW | sf_hot vdd=1.5 vpk=1.8 | 46.224 | 113.33 | met on the schematic |
 | Turn-ons of each low-side switch in one input cycle (no chatter) | at least 1, at most 1 | 1 | per cycle | tt vdd=1.1 vpk=1.8 | 1 | 1 | met on the schematic |
-| Current from VSTORE into the inputs, input idle, VSTORE 1.8 V, 70 C | at most 10 | 0.15161 | nA | ff_hot temp=70 vdd=1.8 | 0.022394 | 0.15161 | met on the schematic |
-| Cold start from 0 V to 1.2 V, 1.8 V peak, no load | at most 40 | 1.5729 | ms | tt vpk=1.8 | 1.4299 | 1.5729 | met on the schematic |
-| Control quiescent current at VSTORE 1.5 V | at most 240 | 64.569 | nA | tt vdd=1.5 | 64.569 | 64.569 | met on the schematic |
-| Control quiescent current at VSTORE 1.5 V (stretch) | at most 120 | 64.569 | nA | tt vdd=1.5 | 64.569 | 64.569 | met on the schematic (stretch) |
-| Active-diode offset before trim, mean and 3 sigma | at least -20, at most 20 | 13.623 | mV | tt, 3sigma of 30 samples | -6.1068 | 13.623 | met on the schematic |
+| Current from VSTORE into the inputs, input idle, VSTORE 1.8 V, 70 C | at most 10 | 0.15165 | nA | ff_hot temp=70 vdd=1.8 | 0.022404 | 0.15165 | met on the schematic |
+| Cold start from 0 V to 1.2 V, 1.8 V peak, no load | at most 40 | 1.5768 | ms | tt vpk=1.8 | 1.4181 | 1.5768 | met on the schematic |
+| Control quiescent current at VSTORE 1.5 V | at most 240 | 95.223 | nA | tt vdd=1.5 | 95.223 | 95.223 | met on the schematic |
+| Control quiescent current at VSTORE 1.5 V (stretch) | at most 120 | 95.223 | nA | tt vdd=1.5 | 95.223 | 95.223 | met on the schematic (stretch) |
+| Active-diode offset before trim, mean and 3 sigma | at least -20, at most 20 | 13.027 | mV | tt, 3sigma of 30 samples | -9.534 | 13.027 | met on the schematic |
 | Power-on rising threshold | at least 0.8, at most 1.05 | 0.8566 | V | fs_cold | 0.8566 | 0.94016 | met on the schematic |
 | Power-on hysteresis | at least 40 | 70.286 | mV | ff_hot | 70.286 | 134.98 | met on the schematic |
 | Reference settling to within 5% after power-up | at most 2 | 0.9025 | ms | fs_cold | 0.02312 | 0.9025 | met on the schematic |
 | Reference current after power-up (start-up shown) | at least 5 | 7.1567 | nA | ss_cold | 7.1567 | 14.24 | met on the schematic |
-| Comparator current, simulation against the geometric program | at most 15 | 3.19 | % | tt | 3.19 | 3.19 | met |
-| Comparator delay, simulation against the geometric program | at most 15 | 291 | % | tt | 291 | 291 | missed |
+| Comparator current, simulation against the geometric program | at most 15 | 3.01 | % | tt | 3.01 | 3.01 | met |
+| Comparator delay, simulation against the geometric program | at most 15 | 6.71 | % | tt | 6.71 | 6.71 | met |
 | Model efficiency against the transistors | at most 3 |  | points |  |  |  | not measured |
 | Self-checking logic bench and reset test, failures and unknown outputs | at most 0 |  |  |  |  |  | not measured |
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
@@ -103,35 +103,36 @@ configuration, which ended SIGNOFF PASS with zero DRC errors in both decks and a
 | Highest POR_OK from 0 V up to 50 mV below the rising threshold | at most 0.1 | 0.02429 | V | fs_cold | 0.0005661 | 0.02429 | met on the schematic |
 | Falling threshold read on a fall from 1.8 V to 0 V in 5 ms (0.36 V/ms), so that POR_OK follows the patch's fastest discharge | at least 0.7 | 0.76482 | V | tt | 0.76482 | 0.82518 | met on the schematic |
 | Current of the power-on detector held at 1.5 V, the plan's allocation within the control's 240 nA | at most 30 | 1.9141 | nA | tt vdd=1.5 | 1.9141 | 1.9141 | met on the schematic |
-| Shorter hold-off after either gate falls, longer than the drain's ring and the minimum on-time | at least 150 | 256.56 | us | ff_hot | 256.56 | 432.05 | met on the schematic |
-| Longer hold-off after either gate falls, inside the shortest dead time of 1 ms | at most 600 | 432.1 | us | sf_hot | 258 | 432.1 | met on the schematic |
-| Hold-off after the later of two overlapping gates, timed from the later fall (HOLD keeps a comparator from turning on inside a hold-off) | at least 150, at most 600 | 258.08 | us | ff_hot | 258.08 | 432.09 | met on the schematic |
+| Shorter hold-off after either gate falls, longer than the drain's ring and the minimum on-time | at least 150 | 249.16 | us | ff_hot | 249.16 | 422.57 | met on the schematic |
+| Longer hold-off after either gate falls, inside the shortest dead time of 1 ms | at most 600 | 422.64 | us | sf_hot | 250 | 422.64 | met on the schematic |
+| Hold-off after the later of two overlapping gates, timed from the later fall (HOLD keeps a comparator from turning on inside a hold-off) | at least 150, at most 600 | 250.02 | us | ff_hot | 250.02 | 422.53 | met on the schematic |
 | HOLD at the end of the run, long after the last gate fell | at most 0.1 | 1.4376e-08 | V | ss_cold | 1.046e-08 | 1.4376e-08 | met on the schematic |
-| Cold start from 0 V to 1.5 V, which only the active path reaches, 1.8 V peak, no load | at most 40 | 3.4466 | ms | tt vpk=1.8 | 3.3416 | 3.4466 | met on the schematic |
+| Cold start from 0 V to 1.5 V, which only the active path reaches, 1.8 V peak, no load | at most 40 | 3.4474 | ms | tt vpk=1.8 | 1.6885 | 3.4474 | met on the schematic |
 | Turn-ons of either switch in any cycle after EN rises at the conduction peak, VSTORE from 1.1 V | at most 1 | 1 | per cycle | tt vdd=1.1 vpk=1.8 | 1 | 1 | met on the schematic |
-| Largest shortfall of VSTORE on 100 nF after EN rises at the conduction peak, against the same run with EN held low, VSTORE from 1.1 V | at most 20 | 0.083262 | mV | sf_hot vdd=1.1 vpk=1.8 | 0.068805 | 0.083262 | met on the schematic |
-| Lowest VSTORE while 1 mA is drawn inside a conduction of MN2, from 300 us after GATE2 rises until VSTORE reaches 0.5 V | at most 0.55 | 0.51025 | V | ff_hot vpk=1.8 | 0.49378 | 0.51025 | met on the schematic |
-| Largest current from VSTORE into the power stage from the dip to the end of the run (a switch and the PMOS pair in series) | at most 100 | 11.137 | uA | ss_cold vpk=1.8 | 4.8818 | 11.137 | met on the schematic |
+| Largest shortfall of VSTORE on 100 nF after EN rises at the conduction peak, against the same run with EN held low, VSTORE from 1.1 V | at most 20 | 0.080312 | mV | sf_hot vdd=1.1 vpk=1.8 | 0.058856 | 0.080312 | met on the schematic |
+| Lowest VSTORE while 1 mA is drawn inside a conduction of MN2, from 300 us after GATE2 rises until VSTORE reaches 0.5 V | at most 0.55 | 0.51106 | V | tt vpk=1.8 | 0.48681 | 0.51106 | met on the schematic |
+| Largest current from VSTORE into the power stage from the dip to the end of the run (a switch and the PMOS pair in series) | at most 100 | 4.83 | uA | ss_cold vpk=1.8 | 2.0518 | 4.83 | met on the schematic |
 | Turn-ons of each switch per cycle once VSTORE has recovered from the dip | at least 1, at most 1 | 1 | per cycle | tt vpk=1.8 | 1 | 1 | met on the schematic |
 | Times a gate is still high when its own drain is pulled high, VSTORE held between the falling power-on threshold and 1.1 V | at most 0 | 0 |  | tt vband=0.85 vpk=1.8 | 0 | 0 | met on the schematic |
-| Charge drawn from VSTORE by the power stage per cycle in the starved band (about 1 % of the charge delivered per cycle) | at most 2 | 0.24536 | nC per cycle | ss_cold vband=1.05 vpk=1.8 | 6.2034e-05 | 0.24536 | met on the schematic |
+| Charge drawn from VSTORE by the power stage per cycle in the starved band (about 1 % of the charge delivered per cycle) | at most 2 | 0.044502 | nC per cycle | ss_cold vband=1.05 vpk=1.8 | 6.3537e-05 | 0.044502 | met on the schematic |
 | Turn-ons of each switch per cycle over the offset row's seeds, untrimmed and two steps early | at least 1, at most 1 | 1 | per cycle | tt trim=0 vdd=1.5 vpk=1.8 sample 1 | 1 | 1 | met on the schematic |
 | Turn-ons of each switch per cycle with both comparators about 14 mV early (three sigma), at every trim code | at least 1, at most 1 | 1 | per cycle | tt early=0.0175 trim=0 vdd=1.5 vpk=1.8 | 1 | 1 | met on the schematic |
-| PGOOD after a cold start from 0 V at the source's lowest amplitude, 1.4 V peak, no load | at most 40 | 21.278 | ms | ss_cold vpk=1.4 | 8.8814 | 21.278 | met on the schematic |
-| Turn-off threshold of a comparator of the drawn core, drain ramped through 1 Ohm, bias and enable from the bench | at least -20, at most 20 | 4.2721 | mV | ss_cold | -0.30008 | 4.2721 | met |
+| PGOOD after a cold start from 0 V at the source's lowest amplitude, 1.4 V peak, no load | at most 40 | 21.295 | ms | ss_cold vpk=1.4 | 8.8697 | 21.295 | met on the schematic |
+| Turn-off threshold of a comparator of the drawn core, drain ramped through 1 Ohm, bias and enable from the bench | at least -20, at most 20 | 1.7419 | mV | ss_cold | 0.096151 | 1.7419 | met |
 
-The first configuration ended SIGNOFF OPEN, with every miss listed in `signoff/pending`. On the drawn core one row is
-missed, the comparator's delay against the geometric program, because its wiring is ten times the program's estimate.
-Two attempts at it are recorded in Comparator sizing. The rows of the model and the control logic are not measured
-because those parts are not built yet.
+Every row that has a bench is met, the comparator's delay against the geometric program included (the third attempt
+in Comparator sizing). The rows of the model and the control logic are not measured because those parts are not built
+yet, and they are listed in `signoff/pending`.
 
-Three planted faults are caught: a reference without its start-up fails the start-up row, a comparator whose FREE
-input is tied to the supply fails the early stability row (its layout is redrawn from the faulty netlist), and a
-comparator drawn without its REF port fails LVS of the drawn core. A fourth, both HOLD inputs tied to VSS, is caught by
-no row and is listed in `signoff/pending` with its reason. Everything still open is listed there.
+Two planted faults are caught: a reference without its start-up fails the start-up row, and a comparator drawn without
+its REF port fails LVS of the drawn core. Two are caught by no row and are listed in `signoff/pending` with their
+reasons: both HOLD inputs tied to VSS, and a comparator whose FREE input is tied to the supply, which the early
+stability row caught before the comparator was resized and no longer does. That run's first configuration therefore
+ended SIGNOFF FAIL, and the second listing is what turns it into SIGNOFF OPEN.
 
-The CI run took 2188 s of wall time and 236 CPU-minutes on 8 cores, above the aim of 30 minutes and 200 CPU-minutes.
-The 74 efficiency runs on the extracted core take about 100 s each and are most of it.
+The CI run took 2451 s of wall time and 273 CPU-minutes on 8 cores, above the aim of 30 minutes and 200 CPU-minutes.
+The 88 efficiency runs on the extracted core, faults included, take about 100 s each and are most of it. Looser
+simulator tolerances were tried and dropped, as Design notes records.
 
 ## Running it
 
