@@ -121,9 +121,9 @@ Core
 
 Commands: ``signoff sim benches/crossings.toml holdoff offset --corner ss_hot_low,ff_cold_low,ss_cold_high,ff_hot_low,ss_cold_rclow,ff_hot_rchigh --samples 0``
 and ``signoff sim benches/crossings.toml efficiency --corner`` (the same corners) ``--samples 0 --at vdd=1.1,1.5 --at
-vpk=1.8 --at trim=0 --at early=0``, on commit 78dd73a with the core on its layout's extraction. The efficiency columns
-are at 1.8 V peak with VSTORE held at 1.1 V and at 1.5 V. The comparator was resized and the core redrawn after these runs (Comparator
-sizing, third attempt), and the crossings of the core have not been run again on the resized comparator.
+vpk=1.8 --at trim=0 --at early=0``, on commit a0b9e65 with the resized comparator and the core on its layout's
+extraction. The efficiency columns are at 1.8 V peak with VSTORE held at 1.1 V and at 1.5 V. The offset is the
+nominal part's, read from each run's log, since the offset row judges 30 samples.
 
 .. list-table::
    :header-rows: 1
@@ -135,51 +135,51 @@ sizing, third attempt), and the crossings of the core have not been run again on
      - Delivered power (uW)
      - Turn-ons per cycle
    * - ss_hot_low
-     - 4.27
-     - 475 to 476
-     - 87.9 and 96.9
+     - 1.59
+     - 466 to 466
+     - 87.9 and 96.8
      - 107.1 and 45.2
      - 1
    * - ff_cold_low
-     - 4.70
-     - 454 to 455
-     - 89.8 and 97.7
-     - 113.6 and 47.8
+     - 1.85
+     - 446 to 446
+     - 89.7 and 97.6
+     - 113.7 and 47.9
      - 1
    * - ss_cold_high
-     - 3.87
-     - 189 to 191
-     - 88.1 and 97.3
+     - 1.63
+     - 185 to 186
+     - 88.0 and 97.2
      - 107.3 and 46.4
      - 1
    * - ff_hot_low
-     - 1.69
-     - 388 to 389
-     - 89.6 and 97.2
+     - 0.75
+     - 381 to 381
+     - 89.6 and 97.1
      - 113.4 and 46.8
      - 1
    * - ss_cold_rclow
-     - 4.28
-     - 193 to 194
-     - 88.1 and 97.2
+     - 1.74
+     - 189 to 189
+     - 88.0 and 97.1
      - 107.3 and 46.4
      - 1
    * - ff_hot_rchigh
-     - -0.19
-     - 396 to 399
-     - 89.6 and 97.2
+     - 0.03
+     - 388 to 389
+     - 89.6 and 97.1
      - 113.4 and 46.8
      - 1
 
-Every figure meets its row. The hold-off runs from 189 us to 476 us over the crossings, inside the rows' 150 us to
+Every figure meets its row. The hold-off runs from 185 us to 466 us over the crossings, inside the rows' 150 us to
 600 us. It is shortest at ss, 0 C with the supply at 1.8 V.
 
 Cold start from a weak source
 -----------------------------
 
 Command: ``signoff sim signoff/bound.toml cold_start_weak --corner tt,ss_cold,ff_hot,sf_hot,fs_cold --at vpk=1.2,1.25,1.3,1.35,1.4 --samples 0``.
-The runs were made on commit 06b58c3, with the core on its extraction but before the comparator's turn-on hand-over was
-slowed (1bd7156). VSTORE starts at 0 V on 100 nF with no load, and the run lasts 45 ms. A start means that PGOOD rises. The table gives the
+The rows from 1.20 V to 1.30 V were made on commit 06b58c3, where no corner starts. The rows at 1.35 V and 1.40 V were
+made again with ``--at vpk=1.35,1.4`` on commit a0b9e65, with the resized comparator. VSTORE starts at 0 V on 100 nF with no load, and the run lasts 45 ms. A start means that PGOOD rises. The table gives the
 time to PGOOD and, in parentheses, the time to 1.2 V. Where the part does not start, it gives VSTORE at 45 ms, which is
 the passive path's ceiling.
 
@@ -211,16 +211,16 @@ the passive path's ceiling.
      - 0.903 V
      - 0.793 V
    * - 1.35
-     - 26.6 ms (28.7 ms)
+     - 26.5 ms (28.7 ms)
      - 0.860 V
-     - 19.1 ms (21.1 ms)
-     - 21.4 ms (23.6 ms)
+     - 18.9 ms (21.1 ms)
+     - 21.3 ms (23.6 ms)
      - 0.842 V
    * - 1.40
      - 12.8 ms (13.6 ms)
      - 21.3 ms (38.5 ms)
      - 8.9 ms (11.0 ms)
-     - 11.2 ms (13.4 ms)
+     - 11.2 ms (11.7 ms)
      - 18.9 ms (21.1 ms)
 
 The lowest amplitude that starts is 1.35 V peak at tt, ff_hot and sf_hot, and 1.4 V peak at ss_cold and fs_cold, where
