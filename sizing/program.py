@@ -300,6 +300,22 @@ def devices(design, spec):
     return {name: {"W": round(w, 2), "L": round(l, 2), "nf": nf} for name, (w, l, nf) in sizes.items()}
 
 
+def significant(value, digits=6):
+    """Round every float in a nested result to the digits that it means."""
+    if isinstance(value, dict):
+        return {key: significant(item, digits) for key, item in value.items()}
+    if isinstance(value, (list, tuple)):
+        return [significant(item, digits) for item in value]
+    if isinstance(value, float) and value != 0.0 and math.isfinite(value):
+        return float(f"{value:.{digits - 1}e}")
+    return value
+
+
+def written(result):
+    """Text of the sizes file."""
+    return json.dumps(significant(result), indent=2) + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Size bound_comparator by geometric programming.")
     parser.add_argument("--sweep", default=str(SWEEP))
@@ -349,7 +365,8 @@ def main(argv=None):
         "prediction": {name: float(value) for name, value in figures.items()},
         "constraints": {name: float(value) for name, value in constraints.items()},
     }
-    Path(args.output).write_text(json.dumps(result, indent=2) + "\n")
+    # Write six significant digits, because OpenBLAS picks its kernel by CPU and moves the last bits
+    Path(args.output).write_text(written(result))
     print(f"program: wrote {args.output}")
     return 0
 

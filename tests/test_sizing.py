@@ -107,7 +107,21 @@ def test_committed_sizes_meet_the_specification(models):
         assert value <= 1.0, name
     comparator = program.Comparator(models, program.Specification(**result["specification"]))
     x = [result["design"][name] for name in program.NAMES]
-    assert comparator.evaluate(x)["idle_current"] == pytest.approx(result["prediction"]["idle_current"], rel=1e-9)
+    assert comparator.evaluate(x)["idle_current"] == pytest.approx(result["prediction"]["idle_current"], rel=1e-5)
+
+
+def test_written_sizes_ignore_the_last_bits():
+    result = json.loads(SIZES.read_text())
+    text = program.written(result)
+    for scale in (1 + 4e-15, 1 - 4e-15, 1 + 1e-12, 1 - 1e-12):
+        moved = json.loads(json.dumps(result), parse_float=lambda value: float(value) * scale)
+        assert program.written(moved) == text, scale
+
+
+def test_written_sizes_keep_six_digits():
+    text = program.written({"delay": 8.917485139407747e-06, "wide": 7.500000000000001e-09, "count": 8, "zero": 0.0})
+    assert json.loads(text) == {"delay": 8.91749e-06, "wide": 7.5e-09, "count": 8, "zero": 0.0}
+    assert program.written({"delay": 8.917485139407736e-06}) == program.written({"delay": 8.917485139407747e-06})
 
 
 def test_netlist_carries_the_program_sizes():
