@@ -379,6 +379,17 @@ The sizing bench read 23 % too much idle current through the core.
    Its ideal 10 nA sinks pulled the idle hold-off's bias input below VSS, which opened the hold-off's pass device and
    drew 10 nA from VDDC. The bench now sinks the bias through an NMOS mirror, as the reference does, and reads 3.2 %.
 
+Build
+-----
+
+The rebuilt sizing file differed on a CPU with AVX-512.
+   The geometric program wrote its predicted figures with every bit, and OpenBLAS picks its kernel by CPU, so the
+   rebuilt file differed in the last digits (a turn-off delay of 8.917485139407747e-06 s against 8.917485139407736e-06 s)
+   and the sign-off's rebuilt check failed. The program now writes every figure at six significant digits, and CI pins
+   numpy 2.4.6 and scipy 1.17.1. With ``OPENBLAS_CORETYPE`` set to Haswell, Zen, SandyBridge, Nehalem and Prescott the
+   old program wrote two different files on this machine and the new one writes the same file. This machine has no
+   AVX-512, so the SkylakeX kernel could not be run here.
+
 Kit geometries
 --------------
 
