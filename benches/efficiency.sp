@@ -72,6 +72,31 @@ meas tran pload_avg avg pload from=5m to=15m
 let eta_pct = 100 * pload_avg / pin_avg
 let pout_uw = 1e6 * pload_avg
 
+* Find the largest voltage across a power device
+* Each pair of terminals is read both ways, so a drain driven below VSS or above VSTORE counts as well.
+let across_mp1_ds = abs(v(VSTORE) - v(INP))
+let across_mp1_gs = abs(v(VSTORE) - v(INN))
+let across_mp1_gd = abs(v(INN) - v(INP))
+let across_mp2_ds = abs(v(VSTORE) - v(INN))
+let across_mp2_gs = abs(v(VSTORE) - v(INP))
+let across_mn1_ds = abs(v(INP))
+let across_mn1_dg = abs(v(INP) - v(xtop.xcore.GATE1))
+let across_mn2_ds = abs(v(INN))
+let across_mn2_dg = abs(v(INN) - v(xtop.xcore.GATE2))
+let peak_v = -1
+let peak_one = -1
+foreach pair across_mp1_ds across_mp1_gs across_mp1_gd across_mp2_ds across_mp2_gs across_mn1_ds across_mn1_dg across_mn2_ds across_mn2_dg
+  let peak_one = -1
+  meas tran peak_one max $pair from=5m to=15m
+  echo "efficiency: $pair peaks at $&peak_one V"
+  if peak_one > peak_v
+    let peak_v = peak_one
+  end
+end
+if peak_v > 0
+  echo "peak_v = $&peak_v"
+end
+
 * Count the turn-ons of each switch in each measured cycle
 * A gate still falling through mid-rail when its drain snaps up is lifted a few tens of mV by the switch's own
 * gate-drain capacitance, which is no new turn-on. A gate therefore counts once it rises above half VSTORE, and
