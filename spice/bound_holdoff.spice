@@ -36,10 +36,12 @@ XMSET LIVE NORG VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as
 * The trip point is VGS at 2.5 nA, so the time does not follow VDDC
 XMCMP LIVE RAMP VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Latch the expired ramp at VDDC
-* The keeper opens while a gate is on, so the clear device never fights it
+* Hold the expired ramp up
+* XMK2 is held off, so the keeper passes only its leakage, under 1 pA to 3.8 nA over the corners. That outruns the clear
+* device's leakage but cannot carry the 480 fF ramp to the trip within a solver step. A keeper of microamperes let
+* one step at a gate's fall land in the expired state, so HOLD never rose.
 XMK1 KEEP LIVE VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMK2 RAMP ANY KEEP VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK2 RAMP VDDC KEEP VDDC sky130_fd_pr__pfet_01v8 W=0.64 L=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 
 * Drive HOLD while no gate is on and the ramp is live
 XMAP1 HOLDB NORG VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
