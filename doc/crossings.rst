@@ -239,30 +239,45 @@ Peak device voltages
 --------------------
 
 The switches and the PMOS pair are 1.8 V devices. SkyWater's documentation of the kit (Device Details, sections 1.8V
-NMOS FET and 1.8V PMOS FET) states that their models are valid for a drain-source voltage from 0 V to 1.95 V. The peaks
-were read over the last two cycles of a copy of the efficiency bench at ff_hot with 1.8 V peak, on commit 2b86832 with the
-schematic of the core before it was drawn, with the time step held to 20 ns so that any ring after a turn-off is resolved. The copy adds
-only maximum measures of the drain voltages, and is not kept.
+NMOS FET and 1.8V PMOS FET) states that their models are valid for drain-source and gate-source voltages up to 1.95 V,
+and the project takes that as the limit. The efficiency bench prints ``peak_v``, the largest voltage across any two
+terminals of MP1, MP2, MN1 or MN2 over its measured cycles, and the row ``peak_voltage`` holds it to 1.95 V with both
+comparators three sigma early or late, untrimmed, at VSTORE 1.7 V.
+
+Command: ``signoff sim signoff/bound.toml efficiency --corner tt,ff_hot --samples 0 --at vdd=1.7 --at vpk=1.8 --at
+trim=0 --at early=0.0175,-0.0175``, on commit 28ecac7 with the core on its layout's extraction. An early value of
+0.0175 V moves each turn-off about 14 mV earlier, and -0.0175 V as much later.
 
 .. list-table::
    :header-rows: 1
 
-   * - VSTORE held at (V)
-     - MN drain (V)
-     - MP source-drain (V)
-     - MN drain-gate (V)
-     - Lowest drain (V)
-   * - 1.5
-     - 1.511
-     - 1.596
-     - 1.561
-     - -0.096
-   * - 1.7
-     - 1.706
-     - 1.831
-     - 1.768
-     - -0.131
+   * - Corner
+     - Part
+     - Peak (V)
+     - Where
+   * - tt
+     - late
+     - 2.365
+     - MP1 gate to drain
+   * - tt
+     - early
+     - 2.003
+     - MP1 gate to drain
+   * - ff_hot
+     - late
+     - 2.349
+     - MP1 gate to drain
+   * - ff_hot
+     - early
+     - 1.992
+     - MP1 gate to drain
 
-With VSTORE held at 1.8 V the source never exceeds VSTORE, no switch turns on, and every peak equals VSTORE. The
-largest stress is 1.83 V across MP at VSTORE 1.7 V, inside the 1.95 V of the kit's statement. The 4 MHz ring of about
-2 V that the plan expected after a turn-off does not appear, because a switch now opens close to zero current.
+Both parts are over the limit at both corners. A late part opens its switch with current flowing back from VSTORE,
+and the coil then drives the other drain about 0.65 V below VSS through that switch's body diode, while the first drain
+is held at VSTORE by its PMOS. The off PMOS of the pair then carries VSTORE plus a diode drop from source to drain, and
+the on PMOS as much from gate to source. An early part opens with forward current, which reaches the same drop through
+its own switch's body diode. Every voltage across MN1 and MN2 stays below 1.73 V.
+
+An earlier reading on nominal parts, at ff_hot on commit 2b86832 with the schematic of the core before it was drawn,
+gave 1.83 V across MP at VSTORE 1.7 V and 1.60 V at 1.5 V. A nominal part opens close to zero current, so no body
+diode conducts, and the 4 MHz ring of about 2 V that the plan expected after a turn-off does not appear.
