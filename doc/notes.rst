@@ -27,6 +27,14 @@ The hold-off leaked 5 nA at ff, 70 C.
    Minimum-length pass and logic devices leaked once the bias output pulled IB to VSS. The pass device now has L = 2 um and
    the logic L = 0.5 um, which brings the idle current to 0.03 nA.
 
+The hold-off's keeper could land it in the expired state within one solver step.
+   Two pfets in series, both on after the ramp expired, drove 0.4 uA (fs_cold) to 6.5 uA (ff_hot) into the 480 fF
+   ramp, enough to carry it past the trip in one 96 ns step where a gate fell. At a relative tolerance of 1e-3 the
+   solver once took that step, so HOLD never rose and the hold-off read 1300.78 us at ff_hot. XMK2's gate is now on
+   VDDC, so the keeper passes only its leakage (under 1 pA to 3.8 nA over the corners), which still outruns the clear
+   device's leakage but needs at least 38 us to move the ramp to the trip. The hold-off then reads the same at 1e-3 and
+   1e-4 within 1 us at all five corners (wt-peak branch, commit a8eb7e7).
+
 Power-on detector
 -----------------
 
@@ -233,6 +241,14 @@ The reverse current at ff, 70 C read 10.2 nA.
 The enable-step bench counted one switch twice.
    Counting one input period from the EN edge caught two of MN2's conductions. The bench now counts per input cycle from
    the source's zero crossings, with the first cycle starting at the edge.
+
+A three-sigma late part put 2.36 V across the PMOS pair.
+   At VSTORE 1.7 V, untrimmed, a part about 14 mV late opens its switch with 58 uA to 62 uA flowing back in the coil. The
+   coil and about 0.3 pF of drain capacitance (129 kOhm) then ring at 3.4 MHz, and each drain is clamped 0.65 V below
+   VSS by a body diode, so the off PMOS of the pair sees 2.36 V gate to drain at tt and 2.35 V at ff_hot. An early part
+   reaches 2.0 V the same way with 34 uA forward. The ring reaches the clamp from any current above about 15 uA, which
+   no comparator of about 250 Ohm switches can hold to, so the case is open in ``signoff/pending`` with the attempts
+   that Design review gives under R21.
 
 Layout
 ------
