@@ -553,10 +553,11 @@ def block(name, plan, parts, ports, lanes=None, quiet=()):
 COMPARATOR = [
     Row([("p", "VSS", ["XMNTIMERRESET", "XMNTIMEOUT", "XMNFREECLEAR", "XMNFREEB", "XMNFREEOK", "XMNSH", "XMNSHOFF",
                        "XMNSHINV", "XMNENB", "XMNBIAS", "XMNUP", "XMNBIASLOW", "XMNARMINV", "XMNREADY", "XMNHOLD",
-                       "XMNSETB1", "XMNSETB2", "XMNSETB3"])]),
-    Row([("n", "VDDC", ["XMPTIMERON", "XMPTIMEOUT", "XMPFREESET", "XMPFREEEN", "XMPFREEB", "XMPFREEOK", "XMPSHEN",
-                        "XMPSH", "XMPSHINV", "XMPENB", "XMPBIASOFF", "XMPBIASLOW", "XMPARMINV", "XMPREADY",
-                        "XMPREADYOFF", "XMPHOLD", "XMPSETB1", "XMPSETB2", "XMPSETB3"])], shift=0.55, facing=True),
+                       "XMNSETB1", "XMNSETB2", "XMNSETB3", "XMNREVERSEOFF", "XMNREVERSEINV"])]),
+    Row([("n", "VDDC", ["XMPTIMEREND", "XMPTIMERON", "XMPTIMEOUT", "XMPFREESET", "XMPFREEEN", "XMPFREEB", "XMPFREEOK",
+                        "XMPSHEN", "XMPSH", "XMPSHINV", "XMPENB", "XMPBIASOFF", "XMPBIASLOW", "XMPARMINV", "XMPREADY",
+                        "XMPREADYOFF", "XMPHOLD", "XMPSETB1", "XMPSETB2", "XMPSETB3", "XMPREVERSEINV"])],
+        shift=0.55, facing=True),
     Row([("p", "VSS", ["XMNOFF", "XMNGATELOW", "XMNSHPULL", "XMNDRIVE", "XMNQ", "XMNKEEP", "XMNSETFREE", "XMNSET",
                        "XMNSETHOLD", "XMNSETREADY", "XMNENABLE", "XMNKEEPT", "XMNKEEPE", "XMNKEEPARM"])], shift=14.0),
     Row([("n", "VDDC", ["XMPGATELOW", "XMPDRIVEEN", "XMPDRIVE", "XMPQ", "XMPSHBREAK", "XMPENABLE", "XMPKEEPT",
@@ -565,16 +566,16 @@ COMPARATOR = [
     # The starve devices are copies of the pair device and flank it, so G stays in this row and the array
     Row([("p", "VSS", ["XMNREADYSTARVE", "XMNGLOWSTARVE", "XMNFREESTARVEA", "XMNFREESTARVEB", "XMNSTARVE",
                        "XMNTRIM2", "dummy", "XMNREF", "XMNSENSE", "XMNSENSE", "XMNREF", "dummy", "XMNCLAMP",
-                       "XMNTRIM0", "XMNTRIM1", "XMNGAIN"])], shift=4.0),
+                       "XMNTRIM0", "XMNTRIM1", "XMNGAIN", "XMNREVERSE"])], shift=4.0),
     # Unit fingers of PB in one array, in pairs that share a drain. REF and SENSE are common-centroid in the first
     # row, with SENSE's fingers together so that D stays short, and BIAS is split about the same centre in the second.
     Row([("n", "VDDC", ["dummy", "XMPREF", "XMPREF", "XMPSENSE", "XMPSENSE", "XMPSENSE", "XMPSENSE", "XMPREF",
                         "XMPREF", "dummy", "XMPPUSHREADY", "XMPPUSHQ", "XMPPUSH", "XMPGAIN"])], shift=3.6,
         facing=True),
     Row([("n", "VDDC", ["dummy", "XMPTIMERA", "XMPTIMERB", "XMPUPA", "XMPUPB", "XMPTRIM2", "XMPBIAS", "XMPTRIM0",
-                        "XMPTRIM1", "XMPBIAS", "XMPREADYSRC", "dummy"])],
+                        "XMPTRIM1", "XMPBIAS", "XMPREADYSRC", "XMPREVERSESRC", "dummy"])],
         shift=3.6),
-    Row([("cap", None, ["XCTIMER", "XCFREE"])]),
+    Row([("cap", None, ["XCTIMER", "XCFREE", "XCFREEOK"])]),
 ]
 
 COMPARATOR_PORTS = ["VSS", "VDDC", "REF", "EN", "IB", "T0", "T1", "T2", "HOLD", "GATE", "SENSE"]

@@ -109,6 +109,22 @@ XMPTIMERB TS PB TSA VDDC sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd
 XMPTIMERON CT GLOW TS VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNTIMERRESET CT GLOW VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCTIMER CT VSS sky130_fd_pr__cap_mim_m3_1 W=14 L=14
+
+* Reverse-current end of the minimum on-time
+* A copy of the sense device with one finger against the pair's eight trips with its source n UT ln 8 above
+* VSS (about 75 mV, some 250 uA of reverse current in the switch). REVERSE then rises, and TS pulled to VDDC
+* ends the timer, so that a switch whose source has stopped opens within a few microseconds rather than
+* holding VSTORE against the coil for the rest of the minimum on-time. Normal conduction keeps the drain
+* below VSS, and a late part opens near 40 uA, both far from the trip.
+XMPREVERSESRC REVERSE PB VDDC VDDC sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNREVERSE REVERSE G SENSE VSS sky130_fd_pr__nfet_01v8 W=1.86 L=1.03 nf=1 ad=0.5394 as=0.5394 pd=4.3 ps=4.3
+* long, for low leakage against the one finger at ff, 70 C
+XMNREVERSEOFF REVERSE ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* long devices limit the crossover current while REVERSE moves slowly
+XMPREVERSEINV REVERSEB REVERSE VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNREVERSEINV REVERSEB REVERSE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* reaches CT only through XMPTIMERON, so it cannot fight the reset while GATE is low
+XMPTIMEREND TS REVERSEB VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * long devices limit the crossover current on the slow CT ramp
 XMPTIMEOUT TB CT VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNTIMEOUT TB CT VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -130,9 +146,10 @@ XMPSHBREAK QB SHB VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218
 
 * One turn-on a half-cycle
 * FREE allows a turn-on. It is set while the drain is high (SH), which happens while the other half of
-* the bridge conducts, and while EN is low; it is cleared by ARM once the on state holds itself. After an
-* early turn-off the coil's current runs on in the body diode and cannot turn the switch on again. HOLD
-* and READY keep the ring after a turn-off from setting it.
+* the bridge conducts, and while EN is low; it is cleared as soon as Q rises. A turn-on that aborts before
+* it is armed has therefore still used up the half-cycle, and after an early turn-off the coil's current
+* runs on in the body diode and cannot turn the switch on again. HOLD and READY keep the ring after a
+* turn-off from setting it.
 * FREE is a charge on a capacitor, not a latch: the solver flipped a latch, even one with nothing else on
 * its nodes, at the step where the power stage starts to conduct
 XMPSETB1 SETB SH VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -144,18 +161,22 @@ XMNSETB3 NSB2 READY VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218
 * set, enable-set and clear devices 1 um long, for low leakage off the capacitor
 XMPFREESET FREE SETB VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPFREEEN FREE EN VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* clear through two pair devices in series on G, some 20 us onto XCFREE, so that FREEOK falls long after the keep
-* stack holds QB and well inside the minimum on-time
-XMNFREECLEAR FREE ARM NFREECLEAR VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNFREESTARVEA NFREECLEAR G NFREECLEAR2 VSS sky130_fd_pr__nfet_01v8 W=1.86 L=1.03 nf=1 ad=0.5394 as=0.5394 pd=4.3 ps=4.3
-XMNFREESTARVEB NFREECLEAR2 G VSS VSS sky130_fd_pr__nfet_01v8 W=1.86 L=1.03 nf=1 ad=0.5394 as=0.5394 pd=4.3 ps=4.3
+* Q clears FREE at once, so an abort before ARM cannot leave it set. Clearing from ARM let a gate that
+* fell before it was armed turn on again when the hold-off ended.
+XMNFREECLEAR FREE Q VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * about 200 fF, so that 20 pA of leakage moves it by only 0.25 V in a 2.5 ms half-cycle
 XCFREE FREE VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 * buffer, long at the input for the slow leakage drift
 XMPFREEB FREEB FREE VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNFREEB FREEB FREE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPFREEOK FREEOK FREEB VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNFREEOK FREEOK FREEB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* FREEOK falls through two pair devices in series on G into XCFREEOK, some 20 us, so that the set stack
+* still holds QB until ARM and READY have taken over. It rises at full strength.
+XMNFREEOK FREEOK FREEB NFREEOK VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNFREESTARVEA NFREEOK G NFREESTARVE VSS sky130_fd_pr__nfet_01v8 W=1.86 L=1.03 nf=1 ad=0.5394 as=0.5394 pd=4.3 ps=4.3
+XMNFREESTARVEB NFREESTARVE G VSS VSS sky130_fd_pr__nfet_01v8 W=1.86 L=1.03 nf=1 ad=0.5394 as=0.5394 pd=4.3 ps=4.3
+* about 130 fF
+XCFREEOK FREEOK VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8
 
 * Gate driver
 * fast pull-up for turn-on
