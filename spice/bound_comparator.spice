@@ -108,7 +108,9 @@ XMPTIMERA TSA PB VDDC VDDC sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 
 XMPTIMERB TS PB TSA VDDC sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPTIMERON CT GLOW TS VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNTIMERRESET CT GLOW VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCTIMER CT VSS sky130_fd_pr__cap_mim_m3_1 W=14 L=14
+* 14.5 um long to keep the on-time that CT had when FREE fell after the reset released it. FREE now falls
+* while the reset still holds CT, so its 5 fF no longer pulls CT down by about 17 mV.
+XCTIMER CT VSS sky130_fd_pr__cap_mim_m3_1 W=14 L=14.5
 
 * Reverse-current end of the minimum on-time
 * A copy of the sense device with one finger against the pair's eight trips with its source n UT ln 8 above
