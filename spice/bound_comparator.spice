@@ -125,8 +125,9 @@ XMNREVERSEOFF REVERSE ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1
 * long devices limit the crossover current while REVERSE moves slowly
 XMPREVERSEINV REVERSEB REVERSE VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNREVERSEINV REVERSEB REVERSE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* reaches CT only through XMPTIMERON, so it cannot fight the reset while GATE is low
-XMPTIMEREND TS REVERSEB VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* reaches CT only through XMPTIMERON, so it cannot fight the reset while GATE is low. It is 2 um long because at
+* 0.15 um its leakage at ff, 70 C added to the half finger and cut the minimum on-time to 87 us.
+XMPTIMEREND TS REVERSEB VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * long devices limit the crossover current on the slow CT ramp
 XMPTIMEOUT TB CT VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNTIMEOUT TB CT VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
