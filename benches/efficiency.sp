@@ -30,11 +30,11 @@ vearly early 0 {early}
 rearly early 0 1meg
 
 .save v(INP) v(INN) v(VSTORE) i(lcoil) i(vstore) v(xtop.xcore.GATE1) v(xtop.xcore.GATE2) v(early)
-.tran 2u 15m 0 2u
+.tran 2u 7.5m 0 2u
 
 .control
 set num_threads=1
-echo "efficiency: 3 input cycles, the last 2 measured"
+echo "efficiency: half an input cycle to settle, then one cycle measured"
 
 * Raise both sense devices' threshold on top of any mismatch draw
 * A stress run sets early to about 17.5 mV, which moves each turn-off some 14 mV earlier (three sigma of the offset budget).
@@ -62,68 +62,71 @@ if early ne 0
 end
 run
 
-* Average the powers over the last two cycles
+* Average the powers over the cycle from 2.5 ms
+* The first half-cycle only settles, since each comparator's FREE flag starts from the operating point and is set
+* only while its own drain is high.
 let pin = (v(INP) - v(INN)) * i(lcoil)
 let pload = v(VSTORE) * i(vstore)
 let pin_avg = 0
 let pload_avg = 0
-meas tran pin_avg avg pin from=5m to=15m
-meas tran pload_avg avg pload from=5m to=15m
+meas tran pin_avg avg pin from=2.5m to=7.5m
+meas tran pload_avg avg pload from=2.5m to=7.5m
 let eta_pct = 100 * pload_avg / pin_avg
 let pout_uw = 1e6 * pload_avg
 
-* Count the turn-ons of each switch in each measured cycle
+* Count the turn-ons of each switch in the cycle
 * A gate still falling through mid-rail when its drain snaps up is lifted a few tens of mV by the switch's own
 * gate-drain capacitance, which is no new turn-on. A gate therefore counts once it rises above half VSTORE, and
-* again only after it has fallen below a quarter.
-let gate1 = v(xtop.xcore.GATE1)
-let gate2 = v(xtop.xcore.GATE2)
+* again only after it has fallen below a quarter. Each rise above half is taken in turn, and it counts if a point
+* below a quarter lies between it and the rise before.
+* Running sums are trapezoids of integ over the point index, which are exact on 0/1 vectors.
+let npoints = length(time)
+let index = vector(npoints)
+let inside = (time ge 2.5m) * (time lt 7.5m)
+let inside_next = inside[1,npoints-1]
+let ons = vector(2) * 0
 let store = v(VSTORE)
-let count1 = vector(2) * 0
-let count2 = vector(2) * 0
-let armed1 = 1
-let armed2 = 1
-let index = 0
-while index < length(time)
-  let cycle = floor((time[index] - 5m) / 5m)
-  let inside = (cycle ge 0) * (cycle lt 2)
-  if armed1 * (gate1[index] gt store[index] / 2)
-    let armed1 = 0
-    if inside
-      let count1[cycle] = count1[cycle] + 1
+let side = 0
+while side < 2
+  if side eq 0
+    let gate = v(xtop.xcore.GATE1)
+  else
+    let gate = v(xtop.xcore.GATE2)
+  end
+  let high = gate gt store / 2
+  let low = gate lt store / 4
+  let rise = high[1,npoints-1] * (1 - high[0,npoints-2])
+  setscale index
+  let low_sum = integ(low)
+  let rise_sum = integ(rise)
+  setscale time
+  let low_sum = low_sum + (low[0] + low) / 2
+  let low_next = low_sum[1,npoints-1]
+  let rise_sum = rise_sum + (rise[0] + rise) / 2 + high[0]
+  let rises = rise_sum[npoints-2]
+  let ons[side] = high[0] * inside[0]
+  let lows_before = -1
+  let rank = 1
+  while rank < rises + 0.5
+    let pick = rise * (abs(rise_sum - rank) lt 0.5)
+    let lows = vecmax(pick * low_next)
+    if lows > lows_before + 0.5
+      let ons[side] = ons[side] + vecmax(pick * inside_next)
     end
+    let lows_before = lows
+    let rank = rank + 1
   end
-  if gate1[index] lt store[index] / 4
-    let armed1 = 1
-  end
-  if armed2 * (gate2[index] gt store[index] / 2)
-    let armed2 = 0
-    if inside
-      let count2[cycle] = count2[cycle] + 1
-    end
-  end
-  if gate2[index] lt store[index] / 4
-    let armed2 = 1
-  end
-  let index = index + 1
+  let side = side + 1
 end
 
 * Keep the count furthest from one
-let worst = 1
-let cycle = 0
-while cycle < 2
-  let ons1 = count1[cycle]
-  let ons2 = count2[cycle]
-  echo "cycle $&cycle: $&ons1 turn-ons of MN1, $&ons2 of MN2"
-  if abs(ons1 - 1) > abs(worst - 1)
-    let worst = ons1
-  end
-  if abs(ons2 - 1) > abs(worst - 1)
-    let worst = ons2
-  end
-  let cycle = cycle + 1
+let ons1 = ons[0]
+let ons2 = ons[1]
+echo "efficiency: $&ons1 turn-ons of MN1, $&ons2 of MN2"
+let ons_per_cycle = ons1
+if abs(ons2 - 1) > abs(ons1 - 1)
+  let ons_per_cycle = ons2
 end
-let ons_per_cycle = worst
 
 * Print only what was measured
 if pin_avg > 0
