@@ -3,17 +3,24 @@ BOUND enable step at the conduction peak
 .include ../spice/bound_top.spice
 
 .param vpk=1.8
-.param tedge=6.25m
+.param tedge=1.25m
+.csparam tedge={tedge}
 
-* Harvester of the stepped rectifier
+* Harvester
 vharvest hsrc INN sin(0 {vpk} 200)
 rsource hsrc hcoil 2k
 rcoil hcoil hl 0.63
 lcoil hl INP 5m
 
-* Storage without load
+* Storage without load, held at the row's level until the edge
+* The passive path alone lifts a free VSTORE by some 60 mV before the first source peak, so VSTORE is held and then
+* released as EN rises, while a diode conducts.
 cstore VSTORE 0 100n
 .ic v(VSTORE)={vdd}
+vhold hold 0 {vdd}
+shold VSTORE hold release 0 hold_switch
+.model hold_switch sw vt=0.5 ron=1 roff=1e12
+vrelease release 0 pwl(0 1 {tedge} 1 {tedge + 1u} 0)
 
 * Enable step to the VDDC level
 vramp en_ramp 0 pwl(0 0 {tedge} 0 {tedge + 1u} 1)
@@ -24,94 +31,101 @@ rtrim0 0 TRIM0 1k
 
 xtop INP INN VSTORE VSTORE 0 EN TRIM1 TRIM0 PGOOD bound_top
 
-* Same rectifier with EN held low
-* The droop is read against this copy over the same time points, so that the passive charging cancels.
-vharvest_ref hsrc_ref INN_REF sin(0 {vpk} 200)
-rsource_ref hsrc_ref hcoil_ref 2k
-rcoil_ref hcoil_ref hl_ref 0.63
-lcoil_ref hl_ref INP_REF 5m
-cstore_ref VSTORE_REF 0 100n
-.ic v(VSTORE_REF)={vdd}
-ren_ref 0 EN_REF 1k
-rtrim1_ref 0 TRIM1_REF 1k
-rtrim0_ref 0 TRIM0_REF 1k
-xref INP_REF INN_REF VSTORE_REF VSTORE_REF 0 EN_REF TRIM1_REF TRIM0_REF PGOOD_REF bound_top
-
-.save v(VSTORE) v(VSTORE_REF) v(xtop.xcore.GATE1) v(xtop.xcore.GATE2)
-.tran 10u 16.5m 0 2u
+.save v(VSTORE) i(lcoil) v(xtop.xcore.GATE1) v(xtop.xcore.GATE2)
+.tran 10u 10m 0 2u
 
 .control
 set num_threads=1
-echo "en_step: EN rises at 6.25 ms beside a copy held disabled, the run ends two cycles later"
+echo "en_step: VSTORE released and EN raised at the first source peak, then the same run with EN held low"
+
+* Run with the step
 run
+set stepped = $curplot
 
-* Measure the droop against the disabled copy
+* Run again with EN held low
+alter @vramp[pwl] = [ 0 0 1 0 ]
+run
+set held = $curplot
+setplot $stepped
+
+* Read the state at the edge
 let v_edge = -1
-let v_edge_ref = -1
-let droop = -1
-meas tran v_edge find v(VSTORE) at=6.25m
-meas tran v_edge_ref find v(VSTORE_REF) at=6.25m
-let shortfall = v(VSTORE_REF) - v(VSTORE)
-meas tran droop max shortfall from=6.25m to=16.25m
-let droop_mv = 1e3 * droop
-echo "VSTORE at the edge: $&v_edge V stepped, $&v_edge_ref V disabled"
+let i_edge = 0
+meas tran v_edge find v(VSTORE) at=$&tedge
+meas tran i_edge find i(lcoil) at=$&tedge
+let i_edge_ua = 1e6 * i_edge
+echo "en_step: $&i_edge_ua uA in the coil at the edge"
 
-* Count the turn-ons of each switch in each cycle
+* Measure the shortfall against the run held low
+* The held run's VSTORE is interpolated onto this run's time points, where it is smooth, so the error is a few uV.
+let vstore_held = interpolate({$held}.v(VSTORE))
+let shortfall = vstore_held - v(VSTORE)
+let droop = -1
+meas tran droop max shortfall from=$&tedge to=10m
+let droop_mv = 1e3 * droop
+
+* Count the turn-ons of each switch in each input cycle after the edge
+* Cycles run between the source's zero crossings, so that each holds one conduction of each switch, and the first
+* one runs from the edge to 5 ms.
 * A gate still falling through mid-rail when its drain snaps up is lifted a few tens of mV by the switch's own
 * gate-drain capacitance, which is no new turn-on. A gate therefore counts once it rises above half VSTORE, and
-* again only after it has fallen below a quarter.
-let gate1 = v(xtop.xcore.GATE1)
-let gate2 = v(xtop.xcore.GATE2)
+* again only after it has fallen below a quarter. Each rise above half is taken in turn, and it counts if a point
+* below a quarter lies between it and the rise before.
+* Running sums are trapezoids of integ over the point index, which are exact on 0/1 vectors.
+let npoints = length(time)
+let index = vector(npoints)
+let inside = (time ge tedge) * (time lt 10m)
+let inside_next = inside[1,npoints-1]
+let time_next = time[1,npoints-1]
 let store = v(VSTORE)
-let count1 = vector(2) * 0
-let count2 = vector(2) * 0
-let armed1 = 1
-let armed2 = 1
-let index = 0
-while index < length(time)
-  let cycle = floor((time[index] - 5m) / 5m)
-  let inside = (cycle ge 0) * (cycle lt 2) * (time[index] ge 6.25m)
-  if armed1 * (gate1[index] gt store[index] / 2)
-    let armed1 = 0
-    if inside
-      let count1[cycle] = count1[cycle] + 1
+let ons = vector(4) * 0
+let side = 0
+while side < 2
+  if side eq 0
+    let gate = v(xtop.xcore.GATE1)
+  else
+    let gate = v(xtop.xcore.GATE2)
+  end
+  let high = gate gt store / 2
+  let low = gate lt store / 4
+  let rise = high[1,npoints-1] * (1 - high[0,npoints-2])
+  setscale index
+  let low_sum = integ(low)
+  let rise_sum = integ(rise)
+  setscale time
+  let low_sum = low_sum + (low[0] + low) / 2
+  let low_next = low_sum[1,npoints-1]
+  let rise_sum = rise_sum + (rise[0] + rise) / 2 + high[0]
+  let rises = rise_sum[npoints-2]
+  let ons[2 * side] = high[0] * inside[0]
+  let lows_before = -1
+  let rank = 1
+  while rank < rises + 0.5
+    let pick = rise * (abs(rise_sum - rank) lt 0.5)
+    let lows = vecmax(pick * low_next)
+    if (lows gt lows_before + 0.5) * (vecmax(pick * inside_next) gt 0.5)
+      let cycle = floor(vecmax(pick * time_next) / 5m)
+      let ons[2 * side + cycle] = ons[2 * side + cycle] + 1
     end
+    let lows_before = lows
+    let rank = rank + 1
   end
-  if gate1[index] lt store[index] / 4
-    let armed1 = 1
-  end
-  if armed2 * (gate2[index] gt store[index] / 2)
-    let armed2 = 0
-    if inside
-      let count2[cycle] = count2[cycle] + 1
-    end
-  end
-  if gate2[index] lt store[index] / 4
-    let armed2 = 1
-  end
-  let index = index + 1
+  let side = side + 1
 end
 
-* Keep the largest count in one input cycle
-* Cycles are counted from the source's zero crossings, so that each holds one conduction of each switch.
-* The first one runs from the edge to the end of its cycle.
-let ons_max = 0
+* Keep the largest count in one cycle
+let ons_max = vecmax(ons)
 let cycle = 0
 while cycle < 2
-  let ons1 = count1[cycle]
-  let ons2 = count2[cycle]
-  echo "cycle $&cycle after the edge: $&ons1 turn-ons of MN1, $&ons2 of MN2"
-  if ons1 > ons_max
-    let ons_max = ons1
-  end
-  if ons2 > ons_max
-    let ons_max = ons2
-  end
+  let ons1 = ons[cycle]
+  let ons2 = ons[2 + cycle]
+  echo "cycle $&cycle: $&ons1 turn-ons of MN1, $&ons2 of MN2"
   let cycle = cycle + 1
 end
 
 * Print only what was measured
 if v_edge > 0
+  echo "vedge_v = $&v_edge"
   if droop > -1
     echo "droop_mv = $&droop_mv"
   end
