@@ -6,8 +6,8 @@ BOUND brown-out dip inside a conduction
 .param vstart=1.3
 .param rl=100k
 
-* Harvester
-vharvest hsrc INN sin(0 {vpk} 200)
+* Harvester, inverted so that MN1 conducts first and MN2's first conduction follows a half-cycle of settling
+vharvest hsrc INN sin(0 {vpk} 200 0 0 180)
 rsource hsrc hcoil 2k
 rcoil hcoil hl 0.63
 lcoil hl INP 5m
@@ -33,11 +33,11 @@ xtop INP INN VSTORE_PIN VDDC_PIN 0 EN TRIM1 TRIM0 PGOOD bound_top
 
 .control
 set num_threads=1
-echo "brownout_dip: VSTORE from 1.3 V into 100 kOhm, dipped inside the second conduction of MN2"
+echo "brownout_dip: VSTORE from 1.3 V into 100 kOhm, dipped inside the first settled conduction of MN2"
 
-* Stop at MN2's turn-on in the second cycle
-stop when time > 5m when v(xtop.xcore.GATE2) > 0.6
-tran 2u 25m 0 2u
+* Stop at MN2's turn-on in the second half-cycle
+stop when time > 2.5m when v(xtop.xcore.GATE2) > 0.6
+tran 2u 40m 0 2u
 let t_gate = time[length(time) - 1]
 echo "brownout_dip: GATE2 rose at $&t_gate s"
 delete all
@@ -47,6 +47,8 @@ let t_start = t_gate + 300u
 stop when time > $&t_start
 resume
 delete all
+let n_start = length(time)
+let v_start = v(VSTORE)[n_start - 1]
 alter idip dc = 1m
 
 * End the dip at 0.5 V, or after 300 us if the source keeps VSTORE up
@@ -54,65 +56,89 @@ let t_limit = t_start + 300u
 stop when v(VSTORE) < 0.5
 stop when time > $&t_limit
 resume
-let t_end = time[length(time) - 1]
+let n_end = length(time)
+let t_end = time[n_end - 1]
 delete all
 alter idip dc = 0
+
+* Run until VSTORE is back at its level before the dip
+stop when v(VSTORE) > $&v_start
 resume
+let t_back = time[length(time) - 1]
+delete all
+
+* Run two more input cycles from the next zero crossing of the source
+let t_count = 2.5m * ceil(t_back / 2.5m)
+let t_stop = t_count + 10m
+stop when time > $&t_stop
+resume
+let t_last = time[length(time) - 1]
 
 * Read the dip
-let v_dip = -1
-meas tran v_dip min v(VSTORE) from=$&t_start to=$&t_end
+* The dip and the short are read by point index, because a time passed to meas as text is rounded to six digits and
+* can drop the last point of the dip.
+let npoints = length(time)
+let v_dip = vecmin(v(VSTORE)[n_start - 1, n_end - 1])
 let dip_us = 1e6 * (t_end - t_start)
-echo "brownout_dip: 1 mA drawn for $&dip_us us"
+let back_ms = 1e3 * (t_back - t_end)
+echo "brownout_dip: 1 mA drawn for $&dip_us us, VSTORE back at $&v_start V $&back_ms ms after the dip"
 
 * Take the largest current from VSTORE into the power stage
 * Only reverse conduction through a switch and the PMOS pair draws from VSTORE, so its positive part is the short.
-let i_short = -1
-meas tran i_short max i(vpower) from=$&t_start to=25m
+let i_short = vecmax(i(vpower)[n_start - 1, npoints - 1])
 let short_ua = 1e6 * i_short
 
-* Count the turn-ons of each switch in each cycle
+* Count the turn-ons of each switch in each cycle after the recovery
 * A gate still falling through mid-rail when its drain snaps up is lifted a few tens of mV by the switch's own
 * gate-drain capacitance, which is no new turn-on. A gate therefore counts once it rises above half VSTORE, and
-* again only after it has fallen below a quarter.
-let gate1 = v(xtop.xcore.GATE1)
-let gate2 = v(xtop.xcore.GATE2)
+* again only after it has fallen below a quarter. Each rise above half is taken in turn, and it counts if a point
+* below a quarter lies between it and the rise before.
+* Running sums are trapezoids of integ over the point index, which are exact on 0/1 vectors.
+let index = vector(npoints)
+let inside = (time ge t_count) * (time lt t_stop)
+let inside_next = inside[1,npoints-1]
+let time_next = time[1,npoints-1]
 let store = v(VSTORE)
-let count1 = vector(2) * 0
-let count2 = vector(2) * 0
-let armed1 = 1
-let armed2 = 1
-let index = 0
-while index < length(time)
-  let cycle = floor((time[index] - 15m) / 5m)
-  let inside = (cycle ge 0) * (cycle lt 2)
-  if armed1 * (gate1[index] gt store[index] / 2)
-    let armed1 = 0
-    if inside
-      let count1[cycle] = count1[cycle] + 1
+let ons = vector(4) * 0
+let side = 0
+while side < 2
+  if side eq 0
+    let gate = v(xtop.xcore.GATE1)
+  else
+    let gate = v(xtop.xcore.GATE2)
+  end
+  let high = gate gt store / 2
+  let low = gate lt store / 4
+  let rise = high[1,npoints-1] * (1 - high[0,npoints-2])
+  setscale index
+  let low_sum = integ(low)
+  let rise_sum = integ(rise)
+  setscale time
+  let low_sum = low_sum + (low[0] + low) / 2
+  let low_next = low_sum[1,npoints-1]
+  let rise_sum = rise_sum + (rise[0] + rise) / 2 + high[0]
+  let rises = rise_sum[npoints-2]
+  let lows_before = -1
+  let rank = 1
+  while rank < rises + 0.5
+    let pick = rise * (abs(rise_sum - rank) lt 0.5)
+    let lows = vecmax(pick * low_next)
+    if (lows gt lows_before + 0.5) * (vecmax(pick * inside_next) gt 0.5)
+      let cycle = floor((vecmax(pick * time_next) - t_count) / 5m)
+      let ons[2 * side + cycle] = ons[2 * side + cycle] + 1
     end
+    let lows_before = lows
+    let rank = rank + 1
   end
-  if gate1[index] lt store[index] / 4
-    let armed1 = 1
-  end
-  if armed2 * (gate2[index] gt store[index] / 2)
-    let armed2 = 0
-    if inside
-      let count2[cycle] = count2[cycle] + 1
-    end
-  end
-  if gate2[index] lt store[index] / 4
-    let armed2 = 1
-  end
-  let index = index + 1
+  let side = side + 1
 end
 
-* Count the turn-ons in the last two cycles
+* Keep the count furthest from one
 let worst = 1
 let cycle = 0
 while cycle < 2
-  let ons1 = count1[cycle]
-  let ons2 = count2[cycle]
+  let ons1 = ons[cycle]
+  let ons2 = ons[2 + cycle]
   echo "cycle $&cycle after recovery: $&ons1 turn-ons of MN1, $&ons2 of MN2"
   if abs(ons1 - 1) > abs(worst - 1)
     let worst = ons1
@@ -125,19 +151,14 @@ end
 let ons_after = worst
 
 * Read the recovered level
-let v_end = -1
-meas tran v_end find v(VSTORE) at=25m
-meas tran pgood_min min v(PGOOD) from=$&t_start to=$&t_end
+let v_end = v(VSTORE)[npoints - 1]
+let pgood_min = vecmin(v(PGOOD)[n_start - 1, n_end - 1])
 echo "brownout_dip: PGOOD at least $&pgood_min V during the dip, VSTORE ends at $&v_end V"
 
 * Print only what was measured
-if v_dip > 0
-  echo "vdip_v = $&v_dip"
-end
-if i_short > -1
-  echo "short_ua = $&short_ua"
-end
-if v_end > 0
+echo "vdip_v = $&v_dip"
+echo "short_ua = $&short_ua"
+if t_last > t_stop
   echo "ons_after = $&ons_after"
 end
 .endc
