@@ -65,12 +65,16 @@ run
 * Average the powers over the cycle from 2.5 ms
 * The first half-cycle only settles, since each comparator's FREE flag starts from the operating point and is set
 * only while its own drain is high.
+* Each energy is divided by the window, since meas avg divides by a span that starts at the first point inside the
+* window and read a 5 ms window some 0.04 % high. Both powers are near zero at the window's edges.
 let pin = (v(INP) - v(INN)) * i(lcoil)
 let pload = v(VSTORE) * i(vstore)
-let pin_avg = 0
-let pload_avg = 0
-meas tran pin_avg avg pin from=2.5m to=7.5m
-meas tran pload_avg avg pload from=2.5m to=7.5m
+let ein = 0
+let eload = 0
+meas tran ein integ pin from=2.5m to=7.5m
+meas tran eload integ pload from=2.5m to=7.5m
+let pin_avg = ein / 5m
+let pload_avg = eload / 5m
 let eta_pct = 100 * pload_avg / pin_avg
 let pout_uw = 1e6 * pload_avg
 
