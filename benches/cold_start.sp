@@ -3,6 +3,8 @@ BOUND cold start from 0 V without load
 .include ../spice/bound_top.spice
 
 .param vpk=1.8
+.param vstop=1.52
+.csparam vstop={vstop}
 
 * Harvester
 vharvest hsrc INN sin(0 {vpk} 200)
@@ -26,10 +28,10 @@ xtop INP INN VSTORE VSTORE 0 EN TRIM1 TRIM0 PGOOD bound_top
 
 .control
 set num_threads=1
-echo "cold_start: VSTORE from 0 V on 100 nF, run stops past 1.5 V or at 45 ms"
+echo "cold_start: VSTORE from 0 V on 100 nF, run stops past $&vstop V or at 45 ms"
 
-* Stop once VSTORE passes 1.5 V
-stop when v(VSTORE) > 1.52
+* Stop once VSTORE passes the last level timed
+stop when v(VSTORE) > $&vstop
 run
 let tend = time[length(time) - 1]
 let v_end = v(VSTORE)[length(time) - 1]
