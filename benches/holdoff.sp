@@ -17,9 +17,10 @@ rtrim0 0 TRIM0 1k
 
 * Drive both switch drains through 1 ohm
 * A drain at -50 mV turns its switch on, +20 mV turns it off after the minimum on-time, and a high drain frees
-* the comparator for its next turn-on, as the other half of the bridge would. The last pair overlaps, so the
-* hold-off must be timed from the later fall.
-vinp inp_drive 0 pwl(0 0 50u 1.3 150u 1.3 200u {vdd} 1400u {vdd} 1401u -50m 1700u -50m 1701u 20m 1750u 20m 1751u {vdd}
+* the comparator for its next turn-on, as the other half of the bridge would. INP falls some 40 us after GATE2,
+* inside its hold-off, so MN1 must wait for the hold-off to end. The last pair overlaps, so the hold-off must be
+* timed from the later fall.
+vinp inp_drive 0 pwl(0 0 50u 1.3 150u 1.3 200u {vdd} 650u {vdd} 651u -50m 1700u -50m 1701u 20m 1750u 20m 1751u {vdd}
 + 2500u {vdd} 2501u -50m 2800u -50m 2801u 20m 2850u 20m 2851u {vdd})
 vinn inn_drive 0 pwl(0 0 50u 1.3 150u 1.3 200u {vdd} 300u {vdd} 301u -50m 600u -50m 601u 20m 650u 20m 651u {vdd}
 + 2600u {vdd} 2601u -50m 3000u -50m 3001u 20m 3050u 20m 3051u {vdd})
@@ -33,7 +34,7 @@ xtop INP INN VSTORE VDDC 0 EN TRIM1 TRIM0 PGOOD bound_top
 
 .control
 set num_threads=1
-echo "holdoff: MN2 then MN1 alone, then both overlapping, each gate driven through its comparator"
+echo "holdoff: MN2, then MN1 asked to turn on inside its hold-off, then both overlapping, each gate driven through its comparator"
 run
 let half = v(VDDC)[length(time) - 1] / 2
 
@@ -49,6 +50,10 @@ let hold_end = -1
 * Time the hold after GATE2 falls alone
 meas tran fall2 when v(xtop.xcore.GATE2)=$&half fall=1
 meas tran end2 when v(xtop.xcore.HOLD)=$&half fall=1 td=610u
+
+* Time MN1's turn-on against GATE2's fall
+let rise1 = -1
+meas tran rise1 when v(xtop.xcore.GATE1)=$&half rise=1
 
 * Time the hold after GATE1 falls alone
 meas tran fall1 when v(xtop.xcore.GATE1)=$&half fall=1
@@ -82,6 +87,12 @@ if fall1 > 0
         echo "hold_max_us = $&hold_max_us"
       end
     end
+  end
+end
+if fall2 > 0
+  if rise1 > fall2
+    let blocked_us = (rise1 - fall2) * 1e6
+    echo "blocked_us = $&blocked_us"
   end
 end
 if fall_first > 0
