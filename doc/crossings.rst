@@ -225,8 +225,9 @@ the passive path's ceiling.
 
 The lowest amplitude that starts is 1.35 V peak at tt, ff_hot and sf_hot, and 1.4 V peak at ss_cold and fs_cold, where
 the passive ceiling at 1.35 V sits just under the rising threshold. Every corner starts from 1.4 V peak, so the start
-from 1.4 V peak is kept as the row ``cold_start_weak`` (PGOOD within 40 ms) at every corner. At ss_cold, VSTORE reaches
-1.2 V only after 38.5 ms, close to the cold-start row's 40 ms, which that row holds at 1.8 V peak alone.
+from 1.4 V peak is kept as the row ``cold_start_weak`` at every corner. That row times VSTORE to 1.2 V, because PGOOD
+rises on the passive path alone at 1.4 V peak. At ss_cold, VSTORE reaches 1.2 V only after 38.5 ms, close to the
+row's 40 ms.
 
 Offset over 300 samples
 -----------------------

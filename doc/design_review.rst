@@ -41,7 +41,8 @@ the design carries and the run that covers it. Where that run does not exist yet
      - Blocks the source range
      - Switch gates held at VSS while unpowered, so that the channels conduct at about Vth. Rising threshold near
        0.85 V, reference that starts from 0.8 V, comparators allowed to run starved below 1.1 V.
-     - Row ``cold_start_weak`` (PGOOD within 40 ms from 1.4 V peak) at every corner, and the lowest starting amplitude
+     - Row ``cold_start_weak`` (VSTORE to 1.2 V within 40 ms from 1.4 V peak, which only the active path reaches; see
+       R23) at every corner, and the lowest starting amplitude
        at each corner in Crossings, section Cold start from a weak source (1.35 V peak at tt, ff_hot and sf_hot, 1.4 V at ss_cold and fs_cold).
    * - R4
      - A 5 mV systematic offset plus three sigma of 5 mV sits exactly on the 20 mV limit, and a sigma from 30 samples
@@ -67,7 +68,8 @@ the design carries and the run that covers it. Where that run does not exist yet
      - Blocks the specification on the patch
      - BIAS_OK from a current comparator on a reference mirror, COMP_EN = EN and POR_OK and BIAS_OK, and in each
        comparator a bias detector that holds the gate driver off until the comparator's own bias is up.
-     - Rows ``en_step_ons`` and ``en_step_droop``, EN rising at the conduction peak, every corner.
+     - Rows ``en_step_ons`` and ``en_step_droop``, EN rising at the first conduction peak with VSTORE released from
+       1.1 V (see R24), every corner.
    * - R8
      - Passive charging alone reaches 1.2 V at every corner, so the cold-start row passes even with a dead power-on
        detector, and the reference bench ramps a hundred times faster than a cold start.

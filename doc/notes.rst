@@ -231,6 +231,28 @@ The resized comparator needed its arming leg set between two failures.
    (about 14 nA) every early-trim run and all 60 mismatch samples read one turn-on per cycle at tt, at a relative
    tolerance of 1e-3. The window is narrow, and the other corners rest on the sign-off run.
 
+An early part at VSTORE 1.7 V turned its switch on again after the hold-off.
+   At 1.7 V the coil's current is near 5 uA when a switch closes, so the drain steps to within a few mV of 0 V, above
+   a part 17.5 mV early's turn-off level. E fell 0.8 us after the turn-on, before ARM (1.2 us), so QB went back high,
+   and FREE, which only ARM cleared, still allowed a turn-on when the hold-off ended 257 us later. Q now clears FREE
+   at once, and FREEOK falls behind it through two pair devices into 130 fF (5.7 us at tt, 10.9 us at ss_cold and
+   1.1 V), so the set stack holds QB until ARM and READY take over, and an aborted turn-on has used up its half-cycle.
+
+The minimum on-time held a switch against the stored charge when the source stopped.
+   With the source cut 55 us into a conduction, the timer ignored E for the rest of its 150 us while VSTORE drove about
+   0.5 mA back through the pair, the coil and the switch, 27.6 nC at tt. A one-finger copy of the sense branch trips
+   at about 75 mV of drain (n UT ln 8, some 250 uA of reverse current) and pulls TS up, which ends the timer. The
+   switch then opens 6.5 us to 9.4 us after the cut and 2.5 nC to 3.7 nC returns.
+
+Clearing FREE early shortened the minimum on-time by about 5 us.
+   FREE's 5 fF to CT used to pull CT down about 17 mV after the reset let go, and FREE now falls while the reset still
+   holds CT. The early part at trim 11, tt and 1.5 V then opened at 165 us and delivered 4.7 uW instead of 42.8 uW.
+   XCTIMER is now 14 um by 14.5 um, which restored 42.8 uW.
+
+A minimum-length timer-end device leaked into TS at ff, 70 C.
+   XMPTIMEREND cut the minimum on-time to 87 us, and an early part at 1.5 V delivered 1.3 uW instead of 45 uW. At L of
+   2 um it delivers 45.0 uW.
+
 Power stage
 -----------
 
@@ -249,6 +271,14 @@ A three-sigma late part put 2.36 V across the PMOS pair.
    reaches 2.0 V the same way with 34 uA forward. The ring reaches the clamp from any current above about 15 uA, which
    no comparator of about 250 Ohm switches can hold to, so the case is open in ``signoff/pending`` with the attempts
    that Design review gives under R21.
+
+A soft turn-off could not hold a late part's peak below 1.95 V.
+   About 300 fF was switched onto each gate once a small inverter on the gate tripped (0.72 V at 1.5 V), to keep the
+   channel resistive while the coil's current decayed. With 20 ns steps a late part at tt peaked at 1.71 V, but at the
+   bench's steps it read 2.17 V to 2.50 V: a reverse current lifts the drain past the drain-high detector's threshold,
+   XMNSHPULL then empties the gate and the capacitor at once, and that collapsed state is a second solution that the
+   solver reached at steps from 50 ns to 2 us. The trial was not kept. A drain-high break that cannot pull down a gate
+   that is already falling would be needed first.
 
 Layout
 ------
@@ -338,6 +368,9 @@ The early stress could not reach the sense devices of an extracted core.
    stopped with "no such device". The bench now finds them in the extracted netlist by their nets (the comparator's D
    and G and the switch drain) through a shell command, and keeps the names on the schematic.
 
+Putting the reverse-current detector beside the drain-high detector stopped the layout script.
+   The stubs of ENB, SENSE, REVERSE and SH crossed. The new devices sit at the ends of their rows.
+
 Benches
 -------
 
@@ -394,6 +427,32 @@ Looser tolerances flipped latches, so CI stays slow.
 The sizing bench read 23 % too much idle current through the core.
    Its ideal 10 nA sinks pulled the idle hold-off's bias input below VSS, which opened the hold-off's pass device and
    drew 10 nA from VDDC. The bench now sinks the bias through an NMOS mirror, as the reference does, and reads 3.2 %.
+
+The enable step still rose above 1.1 V from a store started there.
+   The passive path lifts VSTORE about 60 mV before the first source peak, so it read 1.162 V at the edge at tt. The
+   bench now holds VSTORE at 1.1 V through a switch and releases it as EN rises (1.10003 V to 1.10005 V at the edge
+   over the corners), and row ``en_step_ons`` asks for exactly one turn-on, so a run in which no comparator takes over
+   fails.
+
+The weak cold start passed with the comparators off.
+   With EN tied low at 1.4 V peak, PGOOD still rose (12.8 ms at tt, 8.9 ms at ff_hot) while VSTORE stalled at 0.94 V and
+   0.99 V. Row ``cold_start_weak`` now times VSTORE to 1.2 V, which such a run never reaches. It reads 38.5 ms at
+   ss_cold against 40 ms.
+
+``meas avg`` read a short window high.
+   It divides by a span that starts at the first point inside the window, and read a 5 ms window about 0.04 % high on a
+   known waveform. The efficiency bench now divides the energy over the window by the window's length, which is exact
+   because both powers are near zero at its edges.
+
+The dip's depth depended on how a time was printed.
+   The end of the dip went to ``meas`` as six-digit text, which sometimes dropped the last point, and the depth read
+   0.511 V or 0.488 V at tt. The dip bench now reads its depth, its short-circuit current and PGOOD's lowest value by
+   point index.
+
+A step source switched at the wrong time.
+   In the source-stop bench a B-source step ``u(time - expression)`` switched at 1.667 ms instead of 3.333 ms, although
+   the same expression was right in a V source. The cause was not found. The bench now stops the source from its
+   control block a set time after the gate rises.
 
 Build
 -----
