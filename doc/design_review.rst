@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any design work by reading and hand calculation against the specification and its locked
 limits. A second reading of the plan added one case (R12), and a review of the first circuit, with runs at the skewed
-corners, added five more (R13 to R17). Each row gives the failing case, its severity, the fix that
+corners, added five more (R13 to R17). A review of the drawn core from a fresh clone, with runs on its extraction,
+added R18 to R25. Each row gives the failing case, its severity, the fix that
 the design carries and the run that covers it. Where that run does not exist yet, the row says so, and the item stands in
 ``signoff/pending``.
 
@@ -137,6 +138,7 @@ the design carries and the run that covers it. Where that run does not exist yet
      - After a turn-off at 1.8 V the drain was expected to ring to VSTORE plus a diode drop, about 2.3 V across MN and
        the PMOS pair.
      - Costs margin
-     - None needed. The peak at ff_hot is 1.83 V across MP at VSTORE 1.7 V, and at VSTORE 1.8 V no switch conducts,
-       within the 1.95 V for which the kit's models are valid.
-     - The peak table in Crossings, section Peak device voltages.
+     - None needed for a nominal part, which peaks at 1.83 V across MP at ff_hot and VSTORE 1.7 V, within the 1.95 V
+       for which the kit's models are valid. At VSTORE 1.8 V no switch conducts. Parts three sigma early or late go
+       past it (R21).
+     - The peak table in Crossings, section Peak device voltages, and row ``peak_voltage``.
