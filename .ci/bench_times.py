@@ -18,9 +18,14 @@ def run_seconds(folder):
 
 def bench_times(root):
     """Runs and seconds for each bench folder below root, faults apart."""
+    folders = sorted(command.parent for command in Path(root).rglob("run.log.cmd"))
+
+    # Skip a planted fault's own log, which spans the runs below it
+    nested = {parent for folder in folders for parent in folder.parents}
     totals = defaultdict(lambda: [0, 0.0])
-    for command in sorted(Path(root).rglob("run.log.cmd")):
-        folder = command.parent
+    for folder in folders:
+        if folder in nested:
+            continue
         key = str(folder.parent.relative_to(root))
         totals[key][0] += 1
         totals[key][1] += run_seconds(folder)

@@ -12,7 +12,7 @@ import bench_times  # noqa: E402
 
 
 def make_run(folder, seconds):
-    folder.mkdir(parents=True)
+    folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.log.cmd").write_text("ngspice -b run.sp\n")
     (folder / "run.log").write_text("done\n")
     os.utime(folder / "run.log.cmd", (1000.0, 1000.0))
@@ -25,6 +25,14 @@ def test_runs_add_up_by_bench(tmp_path):
     make_run(tmp_path / "bound/spec/por/tt", 6)
     totals = bench_times.bench_times(tmp_path)
     assert totals == {"bound/spec/efficiency": [2, 150.0], "bound/spec/por": [1, 6.0]}
+
+
+def test_fault_log_around_its_runs_is_not_counted(tmp_path):
+    make_run(tmp_path / "bound/faults/stuck/run/spec/holdoff/tt", 40)
+    make_run(tmp_path / "bound/faults/stuck", 0)
+    os.utime(tmp_path / "bound/faults/stuck/run.log", (1500.0, 1500.0))
+    totals = bench_times.bench_times(tmp_path)
+    assert totals == {"bound/faults/stuck/run/spec/holdoff": [1, 40.0]}
 
 
 def test_table_puts_the_longest_first_in_either_order(tmp_path):

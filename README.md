@@ -34,7 +34,7 @@ schematics with junction areas and estimated wire loads.
 |---|---|---|
 | bound_top | spice/bound_top.spice | Wires the blocks below |
 | bound_core | spice/bound_core.spice | MP1, MP2, MN1, MN2, two comparators, the hold-off |
-| bound_comparator | spice/bound_comparator.spice | Common-gate pair, gain stage, minimum on-time, hold input, one turn-on a half-cycle, trim legs, bias detector, starved gate driver, and a drain-high break that opens the switch without bias |
+| bound_comparator | spice/bound_comparator.spice | Common-gate pair, gain stage, minimum on-time that a reverse current of about 250 uA ends, hold input, one turn-on a half-cycle that a turn-on uses up as soon as it starts, trim legs, bias detector, starved gate driver, and a drain-high break that opens the switch without bias |
 | bound_holdoff | spice/bound_holdoff.spice | Blocks both comparators' turn-on for about 300 us after either gate falls |
 | bound_bias | spice/bound_bias.spice | Weak-inversion beta multiplier (K = 4), start-up, three 10 nA outputs, and BIAS_OK from a replica output compared with a threshold current |
 | bound_por | spice/bound_por.spice | Power-on detector: an NMOS on a PMOS diode ladder against a native NMOS current, with hysteresis |
@@ -56,7 +56,7 @@ schematics with junction areas and estimated wire loads.
 
 ![Layout of bound_core](doc/bound_core_layout.png)
 
-The core measures 185.5 um by 112.8 um. Devices sit in rows inside their own tap rings, every terminal rises on a met2
+The core measures 185.5 um by 116.1 um. Devices sit in rows inside their own tap rings, every terminal rises on a met2
 stub to a met3 channel beside its row, which facing rows share, and nets that leave a row ride on met4 trunks. Tracks
 of nets that do not overlap share a level, and D, E, G, GATE and QB keep a free level beside them. Each comparator's
 input pair is drawn as dummy, REF, SENSE, SENSE, REF, dummy and faces the first row of its PMOS array. There the eight
