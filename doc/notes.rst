@@ -424,6 +424,72 @@ Looser tolerances flipped latches, so CI stays slow.
    at which such flips fall by chance is no basis for a sign-off, so the configuration is back at 1e-4, and CI stays
    above its aim of 200 CPU-minutes.
 
+CI took 2918 s and 314 CPU-minutes, too long for a machine of two cores.
+   Most of it was the efficiency bench (15 ms a run, 74 runs with the mismatch samples and the early stress) and the
+   brown-out, enable-step and weak cold-start benches, all at a relative tolerance of 1e-4. Every bench was shortened
+   without dropping a corner, sample, seed, trim code or condition, each checked by a run of the old and the new deck
+   side by side with the same command (old decks from commit f208f26). The efficiency bench settles for half a cycle
+   and measures one cycle (7.5 ms), and counts turn-ons with vector expressions. The enable step starts at the first
+   source peak and reads its droop from a second run of the same deck with EN low, in place of a second copy of the
+   circuit. The band measures one cycle, the dip falls in MN2's first settled conduction, and every cold start stops
+   once its level is passed. Wall times in the table were taken with other runs sharing the machine, and the first
+   row of each pair ran old and new at the same moment.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench and corner
+        - Old, s
+        - New, s
+        - Figures, old then new
+      * - efficiency, tt, 1.5 V
+        - 137
+        - 81
+        - 97.248 % and 97.2482 %, 46.7889 uW and 46.7829 uW, one turn-on each
+      * - efficiency, ss_cold and ff_hot, 1.1 V and 1.5 V
+        - 116 to 169
+        - 52 to 76
+        - efficiency within 0.0003 points, power within 0.016 uW, one turn-on each
+      * - efficiency, 17.5 mV early, trim 0 to 3, tt
+        - 178 to 242
+        - 62 to 86
+        - efficiency within 0.0003 points, power within 0.015 uW, one turn-on each
+      * - efficiency, 60 mismatch samples, tt
+        - 134 (CI)
+        - 72
+        - one turn-on in every sample, before and after
+      * - en_step, tt
+        - 327
+        - 89
+        - droop 0.0670 mV and 0.0592 mV, one turn-on, EN at 1.245 V and 1.10004 V
+      * - brownout_band, tt, 1.05 V
+        - 302
+        - 86
+        - 0.0369 nC and 0.0388 nC a cycle (one cycle against the mean of four), never stuck
+      * - brownout_band, ss_cold, 0.85 V to 1.05 V
+        - 95 to 267
+        - 50 to 93
+        - within 0.6 %, never stuck
+      * - brownout_dip, tt
+        - 229
+        - 159
+        - 0.511 V and 0.488 V (the old depth was read at a time printed to six digits), 4.449 uA and 4.449 uA, one turn-on
+      * - cold_start_weak, tt
+        - 222
+        - 21
+        - PGOOD at 12.78 ms, then VSTORE at 1.2 V at 13.61 ms (the row's new figure)
+
+Loose tolerances no longer change the circuit's state.
+   The hold-off's keeper and the comparator's FREE flag, which had let one solver step land in another state, were
+   mended (above). On commit e1cc0dc the whole first configuration was then run at relative tolerances of 1e-4 and
+   1e-3. All 257 figures were present in both. Every turn-on count, the stuck count, POR_OK's edges and all 60 mismatch
+   samples read the same, efficiency moved by at most 0.0012 points, power by 0.0065 uW and the hold-off by 1.6 us.
+   Figures that integrate a small current moved more but stayed far inside their limits: the charge returned after the
+   source stops (3.66 nC and 3.12 nC at ss_cold, against 4 nC), the band's reverse charge (0.0135 nC and 0.0064 nC
+   against 2 nC) and the dip's short-circuit current (1.89 uA and 0.79 uA against 100 uA). The peak voltage of a late
+   part read 2.44 V and 2.41 V at fs_cold. The first configuration therefore runs at 1e-3, which took its benches from
+   208 to 86 CPU-minutes with eight runs at a time (planted faults left out of both).
+
 The sizing bench read 23 % too much idle current through the core.
    Its ideal 10 nA sinks pulled the idle hold-off's bias input below VSS, which opened the hold-off's pass device and
    drew 10 nA from VDDC. The bench now sinks the bias through an NMOS mirror, as the reference does, and reads 3.2 %.
