@@ -226,8 +226,10 @@ the passive path's ceiling.
 The lowest amplitude that starts is 1.35 V peak at tt, ff_hot and sf_hot, and 1.4 V peak at ss_cold and fs_cold, where
 the passive ceiling at 1.35 V sits just under the rising threshold. Every corner starts from 1.4 V peak, so the start
 from 1.4 V peak is kept as the row ``cold_start_weak`` at every corner. That row times VSTORE to 1.2 V, because PGOOD
-rises on the passive path alone at 1.4 V peak. At ss_cold, VSTORE reaches 1.2 V only after 38.5 ms, close to the
-row's 40 ms.
+rises on the passive path alone at 1.4 V peak. At ss_cold, VSTORE reached 1.2 V only after 38.5 ms in these runs, close to the
+row's 40 ms. After the repairs of the comparator and the hold-off (Design review, R20 to R22) the CI run on commit
+19496ef reads 13.6 ms there, and 8.5 ms to 11.1 ms at the other corners. Which of those changes brought the gain was
+not traced.
 
 Offset over 300 samples
 -----------------------

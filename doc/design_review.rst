@@ -142,3 +142,78 @@ the design carries and the run that covers it. Where that run does not exist yet
        for which the kit's models are valid. At VSTORE 1.8 V no switch conducts. Parts three sigma early or late go
        past it (R21).
      - The peak table in Crossings, section Peak device voltages, and row ``peak_voltage``.
+   * - R18
+     - On a machine whose CPU has AVX-512, CI failed the rebuilt check: the geometric program wrote its predicted
+       figures with every bit, and OpenBLAS picks its kernel by CPU, so the rebuilt sizing file differed in its last
+       digits.
+     - Blocks CI
+     - The program writes every figure at six significant digits, and CI pins numpy and scipy.
+     - The rebuilt check of the first configuration, and the pytest that the written file does not move when every
+       figure moves in its last bits. With five OpenBLAS kernels on this machine the old program wrote two different
+       files and the new one the same file.
+   * - R19
+     - CI took 2918 s and 314 CPU-minutes on 8 cores, about 160 minutes on a machine of 2 cores, past CI's limit.
+     - Blocks CI
+     - Benches shortened with the same corners, samples, trims and conditions (one settled cycle in the efficiency
+       bench, the enable step's droop from a second run in place of a second copy, stops once a figure is decided), and
+       the hold-off and comparator mended so that no state depends on the step, which let the first configuration run
+       at ngspice's default relative tolerance.
+     - ``.ci/run`` on a fresh clone of commit 19496ef with an empty HOME: 883 s and 94.6 CPU-minutes on 8 cores. Each
+       shortening and the change of tolerance were run side by side with the old setting (Design notes, section
+       Benches).
+   * - R20
+     - A part three sigma early at VSTORE 1.7 V turned each switch on twice a cycle at ff_hot and sf_hot untrimmed,
+       and at tt, ff_hot and sf_hot at trim 11. Its drain stepped above the early turn-off level at turn-on, so the
+       turn-on aborted before ARM, and FREE, cleared only by ARM, allowed a second turn-on when the hold-off ended.
+     - Costs yield
+     - Q clears FREE as soon as the gate turns on, and FREEOK follows through two pair devices into 130 fF, about
+       5.7 us at tt and 10.9 us at ss_cold and 1.1 V, six to eight times the arming delay. An aborted turn-on has
+       then used up its half-cycle.
+     - Row ``stability_early_high``: both comparators 17.5 mV early at VSTORE 1.7 V, untrimmed and at trim 11, at
+       every corner, beside ``stability_early`` at tt and 1.5 V at every trim code. The planted fault
+       ``free_unconnected`` fails it.
+   * - R21
+     - A part three sigma late at VSTORE 1.7 V opens its switch with about 60 uA flowing back in the coil, and the
+       ring with the drain capacitance clamps a drain 0.65 V below VSS, so the off PMOS of the pair sees 2.36 V. An
+       early part reaches 2.0 V the same way.
+     - Costs margin
+     - None found yet, and the row is open. A trim table that never moves a late part later helps only a trimmed part
+       (2.21 V). 300 fF on each gate lets the coil's current die in the channel (1.71 V to 1.82 V) but doubles the
+       turn-off delay that ``sizing_delay`` holds. A capacitor switched onto a gate below 0.72 V reached 1.71 V only
+       with 20 ns steps, because the drain-high break gives the turn-off a second solution. Design notes has each
+       attempt.
+     - Row ``peak_voltage`` (at most 1.95 V, the voltage to which the kit's documentation gives its 1.8 V devices'
+       models as valid), with a three-sigma early and late part untrimmed at VSTORE 1.7 V, at every corner. It is
+       unmet and stands in ``signoff/pending`` with its attempts.
+   * - R22
+     - With the source stopped 55 us into a conduction, the minimum on-time held the switch on while VSTORE drove about
+       0.5 mA back through the PMOS pair, the coil and the switch, 27.6 nC at tt.
+     - Costs margin
+     - A one-finger copy of the sense branch trips at about 75 mV of drain, some 250 uA of reverse current, and ends
+       the timer. The switch now opens within 10 us of the cut and 1.7 nC to 3.1 nC returns (CI run on commit 19496ef).
+     - Row ``source_stop`` (at most 4 nC, about 5 % of one conduction's charge) at every corner.
+   * - R23
+     - The weak cold-start row timed PGOOD, which at 1.4 V peak rises on the passive path alone, so it passed with the
+       comparators dead.
+     - Costs margin
+     - The row times VSTORE to 1.2 V, which only the active path reaches from 1.4 V peak.
+     - Row ``cold_start_weak`` on VSTORE at 1.2 V at every corner. Before the repairs of R20 to R22 it read 38.5 ms
+       at ss_cold, and the CI run on commit 19496ef reads 13.6 ms there (8.5 ms to 11.1 ms elsewhere). A run with EN
+       tied low stalled at 0.94 V (tt) and 0.99 V (ff_hot), so it fails the row.
+   * - R24
+     - The enable step let VSTORE charge passively, so EN rose at 1.21 V to 1.29 V rather than 1.1 V, and the turn-on
+       row passed with no turn-on at all.
+     - Costs margin
+     - The bench holds VSTORE at 1.1 V and releases it as EN rises at the first source peak, with 31 uA to 42 uA in
+       the coil (1.10003 V to 1.10005 V at the edge). The row asks for exactly one turn-on. The droop is read against a
+       second run of the same deck with EN low.
+     - Rows ``en_step_ons`` (exactly one turn-on) and ``en_step_droop`` at every corner.
+   * - R25
+     - With both HOLD inputs tied to VSS, or FREE tied to VDDC, every row still passed.
+     - Costs margin
+     - ``free_unconnected`` is aimed at ``stability_early_high`` and fails it. ``holdoff_disconnected`` does not fail
+       ``peak_voltage`` or ``stability`` with a late part, because the ring after its turn-off dies within about 3 us
+       and each lobe below VSS lasts at most 0.25 us, far shorter than the comparator's 3.75 us turn-on delay. The
+       hold-off bench therefore pulls MN1's drain below VSS 40 us into MN2's hold-off, and row ``holdoff_blocks``
+       (MN1 waits at least 150 us) catches the fault, which reads 50 us.
+     - The faults of the first configuration, both caught in the CI run on commit 19496ef.
