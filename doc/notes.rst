@@ -242,7 +242,7 @@ The minimum on-time held a switch against the stored charge when the source stop
    With the source cut 55 us into a conduction, the timer ignored E for the rest of its 150 us while VSTORE drove about
    0.5 mA back through the pair, the coil and the switch, 27.6 nC at tt. A one-finger copy of the sense branch trips
    at about 75 mV of drain (n UT ln 8, some 250 uA of reverse current) and pulls TS up, which ends the timer. The
-   switch then opens 6.5 us to 9.4 us after the cut and 2.5 nC to 3.7 nC returns.
+   switch then opens 6.5 us to 9.4 us after the cut and 2.5 nC to 3.7 nC returns, at a relative tolerance of 1e-4.
 
 Clearing FREE early shortened the minimum on-time by about 5 us.
    FREE's 5 fF to CT used to pull CT down about 17 mV after the reset let go, and FREE now falls while the reset still
