@@ -33,7 +33,7 @@ The hold-off's keeper could land it in the expired state within one solver step.
    solver once took that step, so HOLD never rose and the hold-off read 1300.78 us at ff_hot. XMK2's gate is now on
    VDDC, so the keeper passes only its leakage (under 1 pA to 3.8 nA over the corners), which still outruns the clear
    device's leakage but needs at least 38 us to move the ramp to the trip. The hold-off then reads the same at 1e-3 and
-   1e-4 within 1 us at all five corners (wt-peak branch, commit a8eb7e7).
+   1e-4 within 1 us at all five corners (commit a8eb7e7).
 
 Power-on detector
 -----------------
