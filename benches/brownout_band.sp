@@ -27,11 +27,11 @@ rtrim0 0 TRIM0 1k
 xtop INP INN VSTORE_PIN VDDC_PIN 0 EN TRIM1 TRIM0 PGOOD bound_top
 
 .save v(VSTORE) i(vpower) v(INP) v(INN) v(xtop.xcore.GATE1) v(xtop.xcore.GATE2) v(PGOOD) v(xtop.COMP_EN)
-.tran 2u 7.5m 0 2u
+.tran 2u 22.5m 0 2u
 
 .control
 set num_threads=1
-echo "brownout_band: VSTORE held at 1.3 V, lowered into the band by 2 ms, one cycle measured from 2.5 ms"
+echo "brownout_band: VSTORE held at 1.3 V, lowered into the band by 2 ms, four cycles measured from 2.5 ms"
 run
 
 * Integrate the charge drawn from VSTORE by the power stage
@@ -39,9 +39,9 @@ run
 let drawn = i(vpower) * (i(vpower) gt 0)
 let q_drawn = -1
 let i_short = -1
-meas tran q_drawn integ drawn from=2.5m to=7.5m
-meas tran i_short max i(vpower) from=2.5m to=7.5m
-let reverse_nc = 1e9 * q_drawn
+meas tran q_drawn integ drawn from=2.5m to=22.5m
+meas tran i_short max i(vpower) from=2.5m to=22.5m
+let reverse_nc = 1e9 * q_drawn / 4
 let short_ua = 1e6 * i_short
 
 * Mark each gate high while its own drain is high
@@ -56,15 +56,15 @@ let on2 = v(xtop.xcore.GATE2) gt half
 let rise1 = (on1[1,npoints-1] - on1[0,npoints-2]) gt 0.5
 let rise2 = (on2[1,npoints-1] - on2[0,npoints-2]) gt 0.5
 let tnext = time[1,npoints-1]
-let window = (tnext ge 2.5m) * (tnext lt 7.5m)
+let window = (tnext ge 2.5m) * (tnext lt 22.5m)
 let stuck_count = (mean(enter1 * window) + mean(enter2 * window)) * length(window)
-let ons1 = mean(rise1 * window) * length(window)
-let ons2 = mean(rise2 * window) * length(window)
+let ons1 = mean(rise1 * window) * length(window) / 4
+let ons2 = mean(rise2 * window) * length(window) / 4
 echo "brownout_band: $&ons1 turn-ons of MN1 and $&ons2 of MN2 per cycle"
 
 * Read the enables at the end
-meas tran pgood_end find v(PGOOD) at=7.5m
-meas tran comp_en_end find v(xtop.COMP_EN) at=7.5m
+meas tran pgood_end find v(PGOOD) at=22.5m
+meas tran comp_en_end find v(xtop.COMP_EN) at=22.5m
 echo "brownout_band: PGOOD $&pgood_end V and COMP_EN $&comp_en_end V at the end"
 
 * Print only what was measured

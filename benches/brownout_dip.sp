@@ -89,49 +89,14 @@ let i_short = vecmax(i(vpower)[n_start - 1, npoints - 1])
 let short_ua = 1e6 * i_short
 
 * Count the turn-ons of each switch in each cycle after the recovery
-* A gate still falling through mid-rail when its drain snaps up is lifted a few tens of mV by the switch's own
-* gate-drain capacitance, which is no new turn-on. A gate therefore counts once it rises above half VSTORE, and
-* again only after it has fallen below a quarter. Each rise above half is taken in turn, and it counts if a point
-* below a quarter lies between it and the rise before.
-* Running sums are trapezoids of integ over the point index, which are exact on 0/1 vectors.
-let index = vector(npoints)
-let inside = (time ge t_count) * (time lt t_stop)
-let inside_next = inside[1,npoints-1]
-let time_next = time[1,npoints-1]
+let gate1 = v(xtop.xcore.GATE1)
+let gate2 = v(xtop.xcore.GATE2)
 let store = v(VSTORE)
-let ons = vector(4) * 0
-let side = 0
-while side < 2
-  if side eq 0
-    let gate = v(xtop.xcore.GATE1)
-  else
-    let gate = v(xtop.xcore.GATE2)
-  end
-  let high = gate gt store / 2
-  let low = gate lt store / 4
-  let rise = high[1,npoints-1] * (1 - high[0,npoints-2])
-  setscale index
-  let low_sum = integ(low)
-  let rise_sum = integ(rise)
-  setscale time
-  let low_sum = low_sum + (low[0] + low) / 2
-  let low_next = low_sum[1,npoints-1]
-  let rise_sum = rise_sum + (rise[0] + rise) / 2 + high[0]
-  let rises = rise_sum[npoints-2]
-  let lows_before = -1
-  let rank = 1
-  while rank < rises + 0.5
-    let pick = rise * (abs(rise_sum - rank) lt 0.5)
-    let lows = vecmax(pick * low_next)
-    if (lows gt lows_before + 0.5) * (vecmax(pick * inside_next) gt 0.5)
-      let cycle = floor((vecmax(pick * time_next) - t_count) / 5m)
-      let ons[2 * side + cycle] = ons[2 * side + cycle] + 1
-    end
-    let lows_before = lows
-    let rank = rank + 1
-  end
-  let side = side + 1
-end
+let window_start = t_count
+let window_end = t_stop
+let cycle_origin = t_count
+let cycles = 2
+source $ROOT/benches/count_turn_ons.inc
 
 * Keep the count furthest from one
 let worst = 1

@@ -67,51 +67,14 @@ let droop_mv = 1e3 * droop
 * Count the turn-ons of each switch in each input cycle after the edge
 * Cycles run between the source's zero crossings, so that each holds one conduction of each switch, and the first
 * one runs from the edge to 5 ms.
-* A gate still falling through mid-rail when its drain snaps up is lifted a few tens of mV by the switch's own
-* gate-drain capacitance, which is no new turn-on. A gate therefore counts once it rises above half VSTORE, and
-* again only after it has fallen below a quarter. Each rise above half is taken in turn, and it counts if a point
-* below a quarter lies between it and the rise before.
-* Running sums are trapezoids of integ over the point index, which are exact on 0/1 vectors.
-let npoints = length(time)
-let index = vector(npoints)
-let inside = (time ge tedge) * (time lt 10m)
-let inside_next = inside[1,npoints-1]
-let time_next = time[1,npoints-1]
+let gate1 = v(xtop.xcore.GATE1)
+let gate2 = v(xtop.xcore.GATE2)
 let store = v(VSTORE)
-let ons = vector(4) * 0
-let side = 0
-while side < 2
-  if side eq 0
-    let gate = v(xtop.xcore.GATE1)
-  else
-    let gate = v(xtop.xcore.GATE2)
-  end
-  let high = gate gt store / 2
-  let low = gate lt store / 4
-  let rise = high[1,npoints-1] * (1 - high[0,npoints-2])
-  setscale index
-  let low_sum = integ(low)
-  let rise_sum = integ(rise)
-  setscale time
-  let low_sum = low_sum + (low[0] + low) / 2
-  let low_next = low_sum[1,npoints-1]
-  let rise_sum = rise_sum + (rise[0] + rise) / 2 + high[0]
-  let rises = rise_sum[npoints-2]
-  let ons[2 * side] = high[0] * inside[0]
-  let lows_before = -1
-  let rank = 1
-  while rank < rises + 0.5
-    let pick = rise * (abs(rise_sum - rank) lt 0.5)
-    let lows = vecmax(pick * low_next)
-    if (lows gt lows_before + 0.5) * (vecmax(pick * inside_next) gt 0.5)
-      let cycle = floor(vecmax(pick * time_next) / 5m)
-      let ons[2 * side + cycle] = ons[2 * side + cycle] + 1
-    end
-    let lows_before = lows
-    let rank = rank + 1
-  end
-  let side = side + 1
-end
+let window_start = tedge
+let window_end = 10m
+let cycle_origin = 0
+let cycles = 2
+source $ROOT/benches/count_turn_ons.inc
 
 * Keep the largest count in one cycle
 let ons_max = vecmax(ons)

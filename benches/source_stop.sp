@@ -39,8 +39,10 @@ echo "source_stop: VSTORE into 100 kOhm, source stopped inside the second conduc
 
 * Stop at MN1's turn-on in the second half-cycle
 * FREE of comparator 1 has then been set by MN2's conduction in the first.
+* Steps of 0.2 us resolve the reverse current's ramp. With 2 us steps the returned charge read up to 40 % low and
+* moved with the solver's tolerance.
 stop when time > 2.5m when v(xtop.xcore.GATE1) > 0.75
-tran 2u 4m 0 2u
+tran 2u 4m 0 0.2u
 let t_on = time[length(time) - 1]
 let after = v(afterlevel)[0]
 delete all
@@ -83,10 +85,15 @@ let returned_nc = 1e9 * returned
 let open_us = 1e6 * (t_open - t_cut)
 
 * Print only what was measured
+* A gate that never fell leaves the charge cut short at the end of the run, so nothing is printed then.
 if returned > -1
-  echo "source_stop: VSTORE $&store_cut V at the cut, GATE1 fell $&open_us us after it"
-  echo "returned_nc = $&returned_nc"
-  echo "open_us = $&open_us"
+  if t_open < 3.9m
+    echo "source_stop: VSTORE $&store_cut V at the cut, GATE1 fell $&open_us us after it"
+    echo "returned_nc = $&returned_nc"
+    echo "open_us = $&open_us"
+  else
+    echo "source_stop: GATE1 was still high at the end of the run"
+  end
 else
   echo "source_stop: MN1 did not turn on, so nothing was measured"
 end

@@ -431,7 +431,7 @@ CI took 2918 s and 314 CPU-minutes, too long for a machine of two cores.
    side by side with the same command (old decks from commit f208f26). The efficiency bench settles for half a cycle
    and measures one cycle (7.5 ms), and counts turn-ons with vector expressions. The enable step starts at the first
    source peak and reads its droop from a second run of the same deck with EN low, in place of a second copy of the
-   circuit. The band measures one cycle, the dip falls in MN2's first settled conduction, and every cold start stops
+   circuit. The band starts its four measured cycles at 2.5 ms, the dip falls in MN2's first settled conduction, and every cold start stops
    once its level is passed. Wall times in the table were taken with other runs sharing the machine, and the first
    row of each pair ran old and new at the same moment.
 
@@ -462,14 +462,10 @@ CI took 2918 s and 314 CPU-minutes, too long for a machine of two cores.
         - 327
         - 89
         - droop 0.0670 mV and 0.0592 mV, one turn-on, EN at 1.245 V and 1.10004 V
-      * - brownout_band, tt, 1.05 V
-        - 302
-        - 86
-        - 0.0369 nC and 0.0388 nC a cycle (one cycle against the mean of four), never stuck
-      * - brownout_band, ss_cold, 0.85 V to 1.05 V
-        - 95 to 267
-        - 50 to 93
-        - within 0.6 %, never stuck
+      * - brownout_band, tt and ss_cold, 1.05 V, on commit 45c90da
+        - 25 ms simulated
+        - 22.5 ms simulated
+        - 0.0356 nC and 0.0361 nC a cycle at tt, 0.0395 nC and 0.0377 nC at ss_cold, never stuck
       * - brownout_dip, tt
         - 229
         - 159
@@ -519,6 +515,22 @@ A step source switched at the wrong time.
    In the source-stop bench a B-source step ``u(time - expression)`` switched at 1.667 ms instead of 3.333 ms, although
    the same expression was right in a V source. The cause was not found. The bench now stops the source from its
    control block a set time after the gate rises.
+
+The band bench measured one cycle in place of four.
+   A first shortening of the band bench measured a single cycle, which gives a stuck gate a quarter of the chances to
+   show. It now measures four cycles again, from 2.5 ms instead of 5 ms.
+
+The returned charge after a stopped source read low at 2 us steps.
+   The reverse current ramps to about 250 uA within some 8 us of the cut, and 2 us steps read 2.23 nC at tt, moving by
+   up to 20 % between solver tolerances and between two builds of the same netlist. With 0.2 us steps the bench reads
+   3.06 nC and 3.15 nC at tt, and 3.59 nC and 3.67 nC at ss_cold, at relative tolerances of 1e-3 and 1e-4. The bench
+   now takes 0.2 us steps, about 100 s a run.
+
+A missing gate vector was counted as the other gate.
+   The turn-on count, now one file that the efficiency, enable-step and dip benches source, took each gate in turn into
+   one working vector, so a gate vector that did not exist left the previous gate there and counted it twice. Each
+   gate now starts from a vector that never rises, so a missing one counts nothing and its row fails. A test on known
+   gate waveforms shows it.
 
 Build
 -----
