@@ -371,6 +371,13 @@ The early stress could not reach the sense devices of an extracted core.
 Putting the reverse-current detector beside the drain-high detector stopped the layout script.
    The stubs of ENB, SENSE, REVERSE and SH crossed. The new devices sit at the ends of their rows.
 
+The layout script drew a different core on every run.
+   Three loops over sets of net names placed the met4 trunks in an order that followed Python's string hashing, which
+   changes from run to run, so each build drew another valid core. Its extraction then differed by up to 3 % on some
+   coupling capacitors, and the CI run on commit 19496ef read the returned charge after a stopped source as 2.63 nC at
+   tt against 2.23 nC for the same commit built in another folder, while every count and state agreed. The loops now
+   take the nets sorted, and the drawing is the same under any hash seed (four runs, and seeds 1, 77 and 12345).
+
 Benches
 -------
 
@@ -522,7 +529,7 @@ The band bench measured one cycle in place of four.
 
 The returned charge after a stopped source read low at 2 us steps.
    The reverse current ramps to about 250 uA within some 8 us of the cut, and 2 us steps read 2.23 nC at tt, moving by
-   up to 20 % between solver tolerances and between two builds of the same netlist. With 0.2 us steps the bench reads
+   up to 20 % between solver tolerances and between two drawings of the core (see Layout). With 0.2 us steps the bench reads
    3.06 nC and 3.15 nC at tt, and 3.59 nC and 3.67 nC at ss_cold, at relative tolerances of 1e-3 and 1e-4. The bench
    now takes 0.2 us steps, about 100 s a run.
 

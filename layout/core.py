@@ -463,7 +463,7 @@ def block(name, plan, parts, ports, lanes=None, quiet=()):
     # Give a trunk to each port and to each net that several channels use, where its tracks need the least length
     used, ends = {}, {}
     for below, above in reaching:
-        for net in {pin.net for pin in below + above}:
+        for net in sorted({pin.net for pin in below + above}):
             used[net] = used.get(net, 0) + 1
             xs = [pin.x for pin in below + above if pin.net == net]
             ends.setdefault(net, []).extend((min(xs), max(xs)))
@@ -473,13 +473,13 @@ def block(name, plan, parts, ports, lanes=None, quiet=()):
     # Keep the trunks that reach the capacitors' channel clear of their plates, and every trunk right of the lanes
     least = {net: max(lanes.values(), default=-1.0) + PITCH for net in shared}
     if cap_right is not None:
-        for net in {pin.net for pin in reaching[-1][0] + reaching[-1][1]} & set(wanted):
+        for net in sorted({pin.net for pin in reaching[-1][0] + reaching[-1][1]} & set(wanted)):
             least[net] = wanted[net] = max(wanted[net], cap_right + 1.0)
 
     # Place each trunk as near its wanted x as the trunks that share its channels allow, quiet nets first
     spans = {}
     for index, (below, above) in enumerate(reaching):
-        for net in {pin.net for pin in below + above}:
+        for net in sorted({pin.net for pin in below + above}):
             low, high = spans.get(net, (index, index))
             spans[net] = (-1 if net in ports else min(low, index), max(high, index))
     trunks = dict(lanes)
