@@ -228,7 +228,7 @@ the passive ceiling at 1.35 V sits just under the rising threshold. Every corner
 from 1.4 V peak is kept as the row ``cold_start_weak`` at every corner. That row times VSTORE to 1.2 V, because PGOOD
 rises on the passive path alone at 1.4 V peak. At ss_cold, VSTORE reached 1.2 V only after 38.5 ms in these runs, close to the
 row's 40 ms. After the repairs of the comparator and the hold-off (Design review, R20 to R22) the CI run on commit
-19496ef reads 13.6 ms there, and 8.5 ms to 11.1 ms at the other corners. Which of those changes brought the gain was
+5b6c14f reads 13.6 ms there, and 8.5 ms to 11.1 ms at the other corners. Which of those changes brought the gain was
 not traced.
 
 Offset over 300 samples

@@ -158,7 +158,7 @@ the design carries and the run that covers it. Where that run does not exist yet
        bench, the enable step's droop from a second run in place of a second copy, stops once a figure is decided), and
        the hold-off and comparator mended so that no state depends on the step, which let the first configuration run
        at ngspice's default relative tolerance.
-     - ``.ci/run`` on a fresh clone of commit 19496ef with an empty HOME: 883 s and 94.6 CPU-minutes on 8 cores. Each
+     - ``.ci/run`` on a fresh clone of commit 5b6c14f with an empty HOME: 921 s and 103.3 CPU-minutes on 8 cores. Each
        shortening and the change of tolerance were run side by side with the old setting (Design notes, section
        Benches).
    * - R20
@@ -190,7 +190,7 @@ the design carries and the run that covers it. Where that run does not exist yet
        0.5 mA back through the PMOS pair, the coil and the switch, 27.6 nC at tt.
      - Costs margin
      - A one-finger copy of the sense branch trips at about 75 mV of drain, some 250 uA of reverse current, and ends
-       the timer. The switch now opens within 10 us of the cut and 1.7 nC to 3.1 nC returns (CI run on commit 19496ef).
+       the timer. The switch now opens within 10 us of the cut and 2.4 nC to 3.6 nC returns (CI run on commit 5b6c14f).
      - Row ``source_stop`` (at most 4 nC, about 5 % of one conduction's charge) at every corner.
    * - R23
      - The weak cold-start row timed PGOOD, which at 1.4 V peak rises on the passive path alone, so it passed with the
@@ -198,7 +198,7 @@ the design carries and the run that covers it. Where that run does not exist yet
      - Costs margin
      - The row times VSTORE to 1.2 V, which only the active path reaches from 1.4 V peak.
      - Row ``cold_start_weak`` on VSTORE at 1.2 V at every corner. Before the repairs of R20 to R22 it read 38.5 ms
-       at ss_cold, and the CI run on commit 19496ef reads 13.6 ms there (8.5 ms to 11.1 ms elsewhere). A run with EN
+       at ss_cold, and the CI run on commit 5b6c14f reads 13.6 ms there (8.5 ms to 11.1 ms elsewhere). A run with EN
        tied low stalled at 0.94 V (tt) and 0.99 V (ff_hot), so it fails the row.
    * - R24
      - The enable step let VSTORE charge passively, so EN rose at 1.21 V to 1.29 V rather than 1.1 V, and the turn-on
@@ -216,4 +216,4 @@ the design carries and the run that covers it. Where that run does not exist yet
        and each lobe below VSS lasts at most 0.25 us, far shorter than the comparator's 3.75 us turn-on delay. The
        hold-off bench therefore pulls MN1's drain below VSS 40 us into MN2's hold-off, and row ``holdoff_blocks``
        (MN1 waits at least 150 us) catches the fault, which reads 50 us.
-     - The faults of the first configuration, both caught in the CI run on commit 19496ef.
+     - The faults of the first configuration, both caught in the CI run on commit 5b6c14f.

@@ -68,7 +68,7 @@ threshold of comparator 2 (row core_offset).
 
 ## Results
 
-Every figure below is from the CI run on commit 19496ef on 2026-12-26 (`.ci/run` on a fresh clone with an empty HOME,
+Every figure below is from the CI run on commit 5b6c14f on 2026-12-26 (`.ci/run` on a fresh clone with an empty HOME,
 which runs `signoff run signoff/bound.toml` and `signoff run signoff/bound_core.toml`). That clone had no shared folder
 beside it, so its lock check had nothing to compare with. Every row whose bench contains the core (the power path, the
 comparators and the hold-off) ran on the core's layout extraction. The reference, the power-on detector and the control
@@ -116,9 +116,9 @@ SIGNOFF PASS with zero DRC errors in both decks and an LVS match.
 | Largest current from VSTORE into the power stage from the dip to the end of the run (a switch and the PMOS pair in series) | at most 100 | 5.2077 | uA | ss_cold vpk=1.8 | 0.88066 | 5.2077 | met on the schematic |
 | Turn-ons of each switch per cycle once VSTORE has recovered from the dip | at least 1, at most 1 | 1 | per cycle | tt vpk=1.8 | 1 | 1 | met on the schematic |
 | Times a gate is still high when its own drain is pulled high, VSTORE held between the falling power-on threshold and 1.1 V | at most 0 | 0 |  | tt vband=0.85 vpk=1.8 | 0 | 0 | met on the schematic |
-| Charge drawn from VSTORE by the power stage per cycle in the starved band (about 1 % of the charge delivered per cycle) | at most 2 | 0.038848 | nC per cycle | fs_cold vband=1.05 vpk=1.8 | 6.7176e-05 | 0.038848 | met on the schematic |
+| Charge drawn from VSTORE by the power stage per cycle in the starved band (about 1 % of the charge delivered per cycle) | at most 2 | 0.039726 | nC per cycle | ss_cold vband=1.05 vpk=1.8 | 6.6725e-05 | 0.039726 | met on the schematic |
 | Largest voltage across any two terminals of MP1, MP2, MN1 or MN2 with both comparators about 14 mV early or late (three sigma), untrimmed, VSTORE 1.7 V, against the 1.95 V to which SkyWater's Device Details (sections 1.8V NMOS FET and 1.8V PMOS FET) give the 1.8 V devices' models as valid | at most 1.95 | 2.3955 | V | fs_cold early=-0.0175 trim=0 vdd=1.7 vpk=1.8 | 1.9619 | 2.3955 | missed on the schematic |
-| Charge driven back from VSTORE into the power stage after the source stops 55 us into a conduction, inside the minimum on-time (about 5 % of what one conduction delivers at 1.5 V) | at most 4 | 3.0597 | nC | ss_cold vpk=1.8 | 1.7013 | 3.0597 | met on the schematic |
+| Charge driven back from VSTORE into the power stage after the source stops 55 us into a conduction, inside the minimum on-time (about 5 % of what one conduction delivers at 1.5 V) | at most 4 | 3.63 | nC | ss_cold vpk=1.8 | 2.3603 | 3.63 | met on the schematic |
 | Turn-ons of each switch per cycle over the offset row's seeds, untrimmed and two steps early | at least 1, at most 1 | 1 | per cycle | tt trim=0 vdd=1.5 vpk=1.8 sample 1 | 1 | 1 | met on the schematic |
 | Turn-ons of each switch per cycle with both comparators about 14 mV early (three sigma), at every trim code | at least 1, at most 1 | 1 | per cycle | tt early=0.0175 trim=0 vdd=1.5 vpk=1.8 | 1 | 1 | met on the schematic |
 | Turn-ons of each switch per cycle with both comparators about 14 mV early (three sigma), VSTORE 1.7 V, untrimmed and two steps early | at least 1, at most 1 | 1 | per cycle | tt early=0.0175 trim=0 vdd=1.7 vpk=1.8 | 1 | 1 | met on the schematic |
@@ -136,26 +136,26 @@ tied to VSS fail the hold-off bench's row for a turn-on asked for inside a hold-
 tied to the supply turns each switch on twice a cycle in the early stress at VSTORE 1.7 V, and a comparator drawn
 without its REF port fails LVS of the drawn core.
 
-The CI run took 883 s of wall time and 94.6 CPU-minutes on 8 cores. The first configuration runs at ngspice's default
+The CI run took 921 s of wall time and 103.3 CPU-minutes on 8 cores. The first configuration runs at ngspice's default
 relative tolerance of 1e-3, since a whole run at 1e-4 read the same turn-on counts and states (Design notes, section
 Benches). The simulations' share by bench, from the same run, with eight runs at a time:
 
 | Bench | Runs | CPU-minutes | Each, s |
 |---|---|---|---|
-| efficiency | 89 | 48.1 | 32 |
-| brownout_band | 15 | 7.9 | 32 |
-| brownout_dip | 5 | 6.8 | 82 |
-| free_unconnected fault (efficiency) | 10 | 6.5 | 39 |
-| offset | 30 | 6.4 | 13 |
-| en_step | 5 | 5.6 | 68 |
-| holdoff_disconnected fault (holdoff) | 5 | 2.8 | 34 |
-| holdoff | 5 | 2.6 | 31 |
-| source_stop | 5 | 2.0 | 24 |
-| cold_start_weak | 5 | 1.3 | 15 |
+| efficiency | 89 | 41.9 | 28 |
+| brownout_band | 15 | 20.8 | 83 |
+| brownout_dip | 5 | 7.3 | 88 |
+| source_stop | 5 | 7.2 | 87 |
+| offset | 30 | 5.8 | 12 |
+| en_step | 5 | 5.6 | 67 |
+| free_unconnected fault (efficiency) | 10 | 5.1 | 31 |
+| holdoff | 5 | 2.2 | 26 |
+| holdoff_disconnected fault (holdoff) | 5 | 1.8 | 21 |
+| cold_start | 5 | 1.1 | 13 |
+| cold_start_weak | 5 | 1.0 | 12 |
 | core_offset (drawn core) | 5 | 1.0 | 12 |
-| cold_start | 5 | 1.0 | 12 |
-| por, reverse, quiescent, reference and the reference fault | 22 | 1.5 | |
-| all simulations | 207 | 93.4 | |
+| por, reverse, quiescent, reference and the reference fault | 22 | 1.4 | |
+| all simulations | 207 | 102.2 | |
 
 ## Running it
 
