@@ -8,12 +8,16 @@ PYTHON_EXE ?= python3
 
 .PHONY: all layout sim crossings test pytest signoff sweeps sizing clean
 
-# Rebuild the comparator sizes for comparison with the committed ones, and draw the core
-all: build/sizing/comparator_sizes.json build/layout/bound_core.gds
+# Rebuild the comparator sizes and the control logic's netlist for comparison with the committed ones, and draw the core
+all: build/sizing/comparator_sizes.json build/flow/bound_ctrl.spice build/layout/bound_core.gds
 
 build/sizing/comparator_sizes.json: sizing/program.py sizing/fit.py sizing/sweep_tt.csv
 	mkdir -p $(dir $@)
 	$(PYTHON) sizing/program.py --output $@
+
+# Control logic's cells, from the stock flow's synthesis alone
+build/flow/bound_ctrl.spice: rtl/bound_ctrl.sv flow/config.mk flow/constraint.sdc flow/netlist.py
+	$(PYTHON) flow/netlist.py --output $@
 
 # Core layout, drawn with the klayout module of $(PYTHON_EXE)
 layout: build/layout/bound_core.gds
