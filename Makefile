@@ -6,7 +6,8 @@ CORNER ?= tt
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all layout sim crossings test pytest signoff sweeps sizing clean
+.PHONY: all layout sim crossings plots plots-por plots-offset plots-trim plots-start matplotlib test pytest signoff sweeps \
+	sizing clean
 
 # Rebuild the comparator sizes for comparison with the committed ones, and draw the core
 all: build/sizing/comparator_sizes.json build/layout/bound_core.gds
@@ -34,6 +35,46 @@ crossings: build/layout/bound_core.gds
 	$(SIGNOFF) sim benches/crossings.toml por reference holdoff offset --corner $(CROSSINGS) --samples 0
 	$(SIGNOFF) sim benches/crossings.toml efficiency --corner $(CROSSINGS) --samples 0 --at vdd=1.1,1.5 --at vpk=1.8 --at trim=0 --at early=0
 	$(SIGNOFF) sim signoff/bound.toml cold_start_weak --corner tt,ss_cold,ff_hot,sf_hot,fs_cold --samples 0 --at vpk=1.2,1.25,1.3,1.35,1.4
+
+# Datasheet figures and tables in doc/figures, each from its own run of this commit
+# matplotlib 3.10.8 draws the plots. Each run folder records the commit and the command that made it, which the
+# scripts write into every table and plot.
+MATPLOTLIB = 3.10.8
+SHEET = build/signoff/sheet
+CORNERS = tt,ss_cold,ff_hot,sf_hot,fs_cold
+TRIM_CODES = 0,1,2,3
+EARLY = 0.0175,-0.0175,0
+START_PEAKS = 1.25,1.3,1.35,1.4
+
+define sheet_run
+	rm -rf $(SHEET)_$(1)
+	$(SIGNOFF) sim $(CONFIG) $(2) -j 2 $(3) --out $(SHEET)_$(1)
+	printf 'commit %s\ncommand %s\n' "$$(git describe --always --dirty --abbrev=7)" \
+		"signoff sim $(CONFIG) $(2) -j 2 $(strip $(3) --out) $(SHEET)_$(1)" > $(SHEET)_$(1)/made_by
+endef
+
+plots: plots-por plots-offset plots-trim plots-start
+
+matplotlib:
+	$(PYTHON) -c "import matplotlib, sys; sys.exit(matplotlib.__version__ != '$(MATPLOTLIB)')" 2>/dev/null || \
+		$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib==$(MATPLOTLIB)
+
+plots-por: build/layout/bound_core.gds matplotlib
+	$(call sheet_run,por,por --corner $(CORNERS) --samples 0)
+	$(PYTHON) doc/plots/por.py $(SHEET)_por
+
+plots-offset: build/layout/bound_core.gds matplotlib
+	$(call sheet_run,offset,offset --corner tt --samples 30)
+	$(PYTHON) doc/plots/offset.py $(SHEET)_offset
+
+plots-trim: build/layout/bound_core.gds matplotlib
+	$(call sheet_run,trim,efficiency --corner tt --samples 0,--at vdd=1.5 --at vpk=1.8 --at trim=$(TRIM_CODES) --at early=$(EARLY))
+	$(PYTHON) doc/plots/trim.py $(SHEET)_trim
+
+# The longest run, since the weakest sources never start and run the whole 45 ms
+plots-start: build/layout/bound_core.gds matplotlib
+	$(call sheet_run,start,cold_start_weak --corner $(CORNERS) --samples 0,--at vpk=$(START_PEAKS))
+	$(PYTHON) doc/plots/start.py $(SHEET)_start
 
 # Unit tests, then the sign-off
 test: pytest signoff
