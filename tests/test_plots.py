@@ -10,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "doc" / "plots")
 import offset  # noqa: E402
 import por  # noqa: E402
 import sheet  # noqa: E402
+import trim  # noqa: E402
 
 HEADER = "row,where,value,unit,netlist\n"
 
@@ -229,3 +230,61 @@ def test_offset_sample_missing_fails(tmp_path):
     (tmp_path / "spec" / "offset" / "tt_sample_3" / "run.log").unlink()
     with pytest.raises(sheet.RunError, match="tt_sample_3"):
         offset.samples(tmp_path)
+
+
+# Trim table
+
+
+def trim_lines(powers):
+    lines = []
+    for (early, code), power in powers.items():
+        place = f"tt early={early} trim={code}.0 vdd=1.5 vpk=1.8"
+        lines += [
+            f"function_typ,{place},{power},uW,schematic",
+            f"efficiency,{place},97.0,%,schematic",
+            f"stability,{place},1.0,per cycle,schematic",
+            f"peak_voltage,{place},1.8,V,schematic",
+        ]
+    return lines
+
+
+def trim_powers(early_best, late_best):
+    powers = {}
+    for early, best in ((0.0175, early_best), (-0.0175, late_best), (0.0, 0)):
+        for code in range(4):
+            powers[(early, code)] = 46.0 if code == best else 44.0 + code * 0.1
+    return powers
+
+
+@pytest.mark.parametrize("early_best, late_best", [(2, 3), (3, 1)])
+def test_trim_picks_the_code_that_delivers_most(tmp_path, early_best, late_best):
+    print(f"plots: picking trim codes {early_best} and {late_best}")
+    values_file(tmp_path, trim_lines(trim_powers(early_best, late_best)))
+    table = trim.trim_table(tmp_path)
+    assert table[(0.0175, early_best)]["power"] == 46.0
+    assert trim.best_codes(table) == {0.0175: early_best, -0.0175: late_best, 0.0: 0}
+
+
+def test_trim_missing_a_code_fails(tmp_path):
+    print("plots: refusing a trim table without a code")
+    powers = trim_powers(2, 3)
+    del powers[(-0.0175, 1)]
+    values_file(tmp_path, trim_lines(powers))
+    with pytest.raises(sheet.RunError, match="trim=1"):
+        trim.trim_table(tmp_path)
+
+
+def test_trim_run_twice_fails(tmp_path):
+    print("plots: refusing a trim code run twice")
+    lines = trim_lines(trim_powers(2, 3))
+    values_file(tmp_path, lines + lines[:1])
+    with pytest.raises(sheet.RunError, match="two values"):
+        trim.trim_table(tmp_path)
+
+
+def test_trim_other_supply_is_left_out(tmp_path):
+    print("plots: leaving out runs at another supply")
+    lines = trim_lines(trim_powers(2, 3))
+    extra = "function_typ,tt early=0.0 trim=0.0 vdd=1.1 vpk=1.8,99.0,uW,schematic"
+    values_file(tmp_path, lines + [extra])
+    assert trim.trim_table(tmp_path)[(0.0, 0)]["power"] == 46.0
