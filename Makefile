@@ -46,9 +46,11 @@ TRIM_CODES = 0,1,2,3
 EARLY = 0.0175,-0.0175,0
 START_PEAKS = 1.25,1.3,1.35,1.4
 
+# signoff sim exits non-zero when a row misses its limit or a run gives no value (a weak source that never reaches
+# 1.2 V), and both are figures of the datasheet. Each script therefore goes on, and checks every run that it reads.
 define sheet_run
 	rm -rf $(SHEET)_$(1)
-	$(SIGNOFF) sim $(CONFIG) $(2) -j 2 $(3) --out $(SHEET)_$(1)
+	$(SIGNOFF) sim $(CONFIG) $(2) -j 2 $(3) --out $(SHEET)_$(1) || echo "plots: signoff sim exited with $$?"
 	printf 'commit %s\ncommand %s\n' "$$(git describe --always --dirty --abbrev=7)" \
 		"signoff sim $(CONFIG) $(2) -j 2 $(strip $(3) --out) $(SHEET)_$(1)" > $(SHEET)_$(1)/made_by
 endef
@@ -71,7 +73,7 @@ plots-trim: build/layout/bound_core.gds matplotlib
 	$(call sheet_run,trim,efficiency --corner tt --samples 0,--at vdd=1.5 --at vpk=1.8 --at trim=$(TRIM_CODES) --at early=$(EARLY))
 	$(PYTHON) doc/plots/trim.py $(SHEET)_trim
 
-# The longest run, since the weakest sources never start and run the whole 45 ms
+# A source that never starts runs the whole 45 ms
 plots-start: build/layout/bound_core.gds matplotlib
 	$(call sheet_run,start,cold_start_weak --corner $(CORNERS) --samples 0,--at vpk=$(START_PEAKS))
 	$(PYTHON) doc/plots/start.py $(SHEET)_start

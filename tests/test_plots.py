@@ -10,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "doc" / "plots")
 import offset  # noqa: E402
 import por  # noqa: E402
 import sheet  # noqa: E402
+import start  # noqa: E402
 import trim  # noqa: E402
 
 HEADER = "row,where,value,unit,netlist\n"
@@ -288,3 +289,57 @@ def test_trim_other_supply_is_left_out(tmp_path):
     extra = "function_typ,tt early=0.0 trim=0.0 vdd=1.1 vpk=1.8,99.0,uW,schematic"
     values_file(tmp_path, lines + [extra])
     assert trim.trim_table(tmp_path)[(0.0, 0)]["power"] == 46.0
+
+
+# Cold start from weak sources
+
+
+def start_log(folder, corner, peak, t_ms=None, v_end=1.22, ended=0.02):
+    lines = [f"run ended at {ended} s", f"v_end = {v_end}"]
+    if t_ms is not None:
+        lines.append(f"t_ms = {t_ms}")
+    write(start.run_log(folder, corner, peak), "\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("times", [(35.0, 12.0), (12.0, 35.0)])
+def test_start_picks_the_lowest_peak_within_the_limit(tmp_path, times):
+    print(f"plots: picking the lowest peak from times {times}")
+    values_file(tmp_path, [])
+    for peak, t_ms in zip((1.3, 1.4), times):
+        start_log(tmp_path, "tt", peak, t_ms=t_ms)
+    start_log(tmp_path, "tt", 1.25, v_end=0.84, ended=0.045)
+    table = start.starts(tmp_path, ["tt"], [1.25, 1.3, 1.4])
+    assert table[("tt", 1.25)]["t_ms"] is None
+    assert table[("tt", 1.25)]["v_end"] == 0.84
+    assert start.lowest_peaks(table, 40) == {"tt": 1.3}
+    assert start.lowest_peaks(table, 20) == {"tt": 1.3 if times[0] < 20 else 1.4}
+
+
+def test_start_without_any_peak_within_the_limit(tmp_path):
+    print("plots: no peak within the limit")
+    values_file(tmp_path, [])
+    start_log(tmp_path, "tt", 1.4, t_ms=41.0)
+    assert start.lowest_peaks(start.starts(tmp_path, ["tt"], [1.4]), 40) == {"tt": None}
+
+
+def test_start_cut_short_without_a_time_fails(tmp_path):
+    print("plots: refusing a run that stopped early without a time")
+    values_file(tmp_path, [])
+    start_log(tmp_path, "tt", 1.4, v_end=0.9, ended=0.03)
+    with pytest.raises(sheet.RunError, match="did not end"):
+        start.starts(tmp_path, ["tt"], [1.4])
+
+
+def test_start_missing_log_fails(tmp_path):
+    print("plots: refusing a missing run")
+    values_file(tmp_path, [])
+    with pytest.raises(sheet.RunError, match="no such file"):
+        start.starts(tmp_path, ["tt"], [1.4])
+
+
+def test_start_log_against_values_fails(tmp_path):
+    print("plots: refusing a log that disagrees with values.csv")
+    values_file(tmp_path, ["cold_start_weak,tt vpk=1.4 vstop=1.22,13.5,ms,schematic"])
+    start_log(tmp_path, "tt", 1.4, t_ms=11.0)
+    with pytest.raises(sheet.RunError, match="values.csv"):
+        start.starts(tmp_path, ["tt"], [1.4])

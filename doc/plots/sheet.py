@@ -3,6 +3,7 @@
 import csv
 import math
 import re
+import textwrap
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -62,7 +63,7 @@ def parse_where(text):
     return corner, settings, sample, statistic or None
 
 
-def read_values(path):
+def read_values(path, empty_ok=False):
     """Read every value of a run's spec/values.csv, failing on anything that is not a finite number"""
     path = Path(path)
     if not path.is_file():
@@ -88,7 +89,7 @@ def read_values(path):
             raise RunError(f"{path}:{number}: {error}") from None
         name, count = statistic or (None, None)
         values.append(Value(row, corner, settings, sample, name, count, value, unit))
-    if not values:
+    if not values and not empty_ok:
         raise RunError(f"{path}: no values")
     return values
 
@@ -173,7 +174,7 @@ def write_table(path, script, folder, columns, rows):
 
 def figure_caption(folder):
     commit, command = read_source(folder)
-    return f"{command}\ncommit {commit}"
+    return "\n".join(textwrap.wrap(command, 120) + [f"commit {commit}"])
 
 
 def save_figure(figure, path, script):
