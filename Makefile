@@ -38,7 +38,8 @@ crossings: build/layout/bound_core.gds
 
 # Datasheet figures and tables in doc/figures, each from its own run of this commit
 # matplotlib 3.10.8 draws the plots. Each run folder records the commit and the command that made it, which the
-# scripts write into every table and plot.
+# scripts write into every table and plot. The commit counts as modified when any file outside doc/figures is, so
+# that the figures written by the first runs do not mark the later ones.
 MATPLOTLIB = 3.10.8
 SHEET = build/signoff/sheet
 CORNERS = tt,ss_cold,ff_hot,sf_hot,fs_cold
@@ -51,7 +52,7 @@ START_PEAKS = 1.25,1.3,1.35,1.4
 define sheet_run
 	rm -rf $(SHEET)_$(1)
 	$(SIGNOFF) sim $(CONFIG) $(2) -j 2 $(3) --out $(SHEET)_$(1) || echo "plots: signoff sim exited with $$?"
-	printf 'commit %s\ncommand %s\n' "$$(git describe --always --dirty --abbrev=7)" \
+	printf 'commit %s\ncommand %s\n' "$$(git rev-parse --short=7 HEAD)$$(git diff --quiet HEAD -- . ':!doc/figures' || echo -dirty)" \
 		"signoff sim $(CONFIG) $(2) -j 2 $(strip $(3) --out) $(SHEET)_$(1)" > $(SHEET)_$(1)/made_by
 endef
 

@@ -343,3 +343,10 @@ def test_start_log_against_values_fails(tmp_path):
     start_log(tmp_path, "tt", 1.4, t_ms=11.0)
     with pytest.raises(sheet.RunError, match="values.csv"):
         start.starts(tmp_path, ["tt"], [1.4])
+
+
+def test_caption_names_the_run_and_the_script(tmp_path):
+    print("plots: writing a caption with its run")
+    write(tmp_path / "made_by", "commit abc1234\ncommand signoff sim signoff/bound.toml por\n")
+    caption = sheet.figure_caption(tmp_path, "doc/plots/por.py")
+    assert caption == "signoff sim signoff/bound.toml por\ncommit abc1234, drawn by doc/plots/por.py"

@@ -77,7 +77,7 @@ def draw(offsets, stats, limit, folder, path):
         "(solid: mean, dotted: mean and 3 sigma, dashed: limits)",
         fontsize=9,
     )
-    figure.text(0.01, 0.01, sheet.figure_caption(folder), fontsize=6, color="0.4", va="bottom")
+    figure.text(0.01, 0.01, sheet.figure_caption(folder, SCRIPT), fontsize=6, color="0.4", va="bottom")
     figure.subplots_adjust(left=0.1, right=0.98, top=0.88, bottom=0.24)
     sheet.save_figure(figure, path, SCRIPT)
 

@@ -84,7 +84,7 @@ def draw(table, folder, limits, path):
     axes.set_ylim(0.65, 1.15)
     axes.set_title("Power-on thresholds (bar: hysteresis, dashed: limits)", fontsize=10)
     axes.legend(fontsize=7, loc="upper left", ncol=2)
-    figure.text(0.01, 0.01, sheet.figure_caption(folder), fontsize=6, color="0.4", va="bottom")
+    figure.text(0.01, 0.01, sheet.figure_caption(folder, SCRIPT), fontsize=6, color="0.4", va="bottom")
     figure.subplots_adjust(left=0.1, right=0.98, top=0.92, bottom=0.2)
     sheet.save_figure(figure, path, SCRIPT)
 

@@ -172,9 +172,9 @@ def write_table(path, script, folder, columns, rows):
     print(f"{script}: wrote {path}")
 
 
-def figure_caption(folder):
+def figure_caption(folder, script):
     commit, command = read_source(folder)
-    return "\n".join(textwrap.wrap(command, 120) + [f"commit {commit}"])
+    return "\n".join(textwrap.wrap(command, 120) + [f"commit {commit}, drawn by {script}"])
 
 
 def save_figure(figure, path, script):

@@ -108,7 +108,7 @@ def draw(table, limit_ms, folder, path):
     axes.set_ylabel("Time to 1.2 V (ms)")
     axes.set_title(f"Cold start from 0 V on 100 nF, no load (dashed: {limit_ms:g} ms limit, no point: no start)", fontsize=9)
     axes.legend(fontsize=8)
-    figure.text(0.01, 0.01, sheet.figure_caption(folder), fontsize=6, color="0.4", va="bottom")
+    figure.text(0.01, 0.01, sheet.figure_caption(folder, SCRIPT), fontsize=6, color="0.4", va="bottom")
     figure.subplots_adjust(left=0.1, right=0.98, top=0.92, bottom=0.24)
     sheet.save_figure(figure, path, SCRIPT)
 
