@@ -223,9 +223,10 @@ def parameters_from_blocks(results, supply, temperature):
             on_drain = ABOVE - rate * (figures[f"on{index}_s"] - fall_start)
             off_drain = BELOW + rate * (figures[f"off{index}_s"] - rise_start)
             edges.setdefault(index, []).append((rate, on_drain, off_drain))
-            if index == 1 and rate == RATES[0]:
-                held = figures[f"held{index}_a"]
-                parameters["RON_N"] = channel_resistance(-BELOW, held)
+
+        # Keep the highest switch resistance read on a held drain
+        resistances = [channel_resistance(-BELOW, figures[f"held{index}_a"]) for index in (1, 2)]
+        parameters["RON_N"] = max(parameters.get("RON_N", 0.0), *resistances)
     for index, points in edges.items():
         (slow_rate, slow_on, slow_off), (fast_rate, fast_on, fast_off) = points
         parameters[f"VON{index}"], parameters[f"TON{index}"] = threshold_and_delay(
