@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Model bench: the real-number model against the transistors"""
 
+import json
 import os
 import re
 import subprocess
@@ -195,7 +196,7 @@ def ngspice(folder, name, text):
     return run.stdout
 
 
-def run_model(folder, parameters):
+def run_model(folder, parameters, plusargs=()):
     """Compile and run the model with the given parameters; return its output."""
     binary = folder / "bound_model.vvp"
     defines = [f"-Pbound_model.{name}={value!r}" if isinstance(value, float) else f"-Pbound_model.{name}={value}"
@@ -205,7 +206,7 @@ def run_model(folder, parameters):
                                  capture_output=True, text=True)
     if compile_run.returncode != 0 or compile_run.stderr.strip():
         raise MeasureError(f"iverilog failed: {compile_run.stderr.strip()}")
-    run = subprocess.run(["vvp", "-n", str(binary)], cwd=folder, capture_output=True, text=True)
+    run = subprocess.run(["vvp", "-n", str(binary), *plusargs], cwd=folder, capture_output=True, text=True)
     (folder / "model.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
         raise MeasureError(f"vvp exited with {run.returncode}")
@@ -297,6 +298,7 @@ def main():
         return 1
     for name, value in parameters.items():
         print(f"model: {name} = {value:.4g}")
+    (folder / "model_parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
 
     # Run the model at the efficiency bench's point
     parameters.update({"VPK": VPK, "VHELD": VSTORE, "STOP": 7.5e-3})

@@ -412,9 +412,11 @@ module bound_model #(
       trace = $fopen(trace_name, "w");
       if (trace == 0) $fatal(1, "model: cannot write %s", trace_name);
       $fdisplay(trace, "time_s,vstore_v,pgood,comp_en,turn_ons");
+      next_trace = TRACE_STEP;
     end
     $display("model: %.3g V peak, step %.3g us, to %.4g ms", VPK, STEP * 1e6, STOP * 1e3);
     #1;
+    if (trace != 0) $fdisplay(trace, "%.6f,%.4f,%0d,%0d,%0d", 0.0, vstore, pgood, comp_en, 0);
 
     for (now = 0.0; now < STOP - 0.5 * STEP; ) begin
       now = now + STEP;
