@@ -25,7 +25,7 @@ COLD_LOAD = 1e6
 COLD_STOP = 3.0
 COLD_STEP = 2e-6
 FOLDER = re.compile(r"vdd_(?P<vdd>[0-9.]+)_vpk_(?P<vpk>[0-9.]+)$")
-FIGURE = re.compile(r"^(ein|eta_pct|pout_uw)\s*=\s*(\S+)\s*$", re.MULTILINE)
+FIGURE = re.compile(r"^(ein|eta_pct|pout_uw)\s*=\s*(\S+)", re.MULTILINE)
 WINDOW = 5e-3
 
 
@@ -111,8 +111,8 @@ def sweep(parameters, transistors_folder, output, folder):
             conducts = figures["pin_uw"] >= CONDUCTING_UW
             if conducts and figures["eta_pct"] != figures["eta_pct"]:
                 raise MeasureError(f"the model gave no efficiency at {amplitude} V peak into {store} V")
-            writer.writerow([f"{store:.1f}", f"{amplitude:.2f}", f"{figures['pin_uw']:.2f}",
-                             f"{figures['pout_uw']:.2f}", f"{figures['eta_pct']:.2f}" if conducts else ""])
+            writer.writerow([f"{store:.1f}", f"{amplitude:.2f}", fixed(figures["pin_uw"], 2),
+                             fixed(figures["pout_uw"], 2), fixed(figures["eta_pct"], 2) if conducts else ""])
     with open(output / "sweep_transistors.csv", "w", newline="") as handle:
         writer = csv.writer(handle, lineterminator="\n")
         writer.writerow(["vstore_v", "vpk_v", "pin_uw", "pout_uw", "eta_pct"])
@@ -121,9 +121,15 @@ def sweep(parameters, transistors_folder, output, folder):
                 writer.writerow([f"{store:.1f}", f"{amplitude:.2f}", "0.00", "", ""])
                 continue
             conducts = figures["pin_uw"] >= CONDUCTING_UW
-            writer.writerow([f"{store:.1f}", f"{amplitude:.2f}", f"{figures['pin_uw']:.2f}",
-                             f"{figures['pout_uw']:.2f}", f"{figures['eta_pct']:.2f}" if conducts else ""])
+            writer.writerow([f"{store:.1f}", f"{amplitude:.2f}", fixed(figures["pin_uw"], 2),
+                             fixed(figures["pout_uw"], 2), fixed(figures["eta_pct"], 2) if conducts else ""])
     return results
+
+
+def fixed(value, digits):
+    """A figure at the given number of decimals, with no negative zero."""
+    text = f"{value:.{digits}f}"
+    return text[1:] if text.startswith("-") and float(text) == 0 else text
 
 
 def parse_optional(text, name):

@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "model"))
 import records  # noqa: E402
 from figures import MeasureError  # noqa: E402
 
-MEASURED = "ein                 =  2.405518e-07\neta_pct = 97.2457\npout_uw = 46.7841\n"
+MEASURED = "ein                 =  2.405518e-07 from=  2.50000e-03 to=  7.50000e-03\neta_pct = 97.2457\npout_uw = 46.7841\n"
 SILENT = "efficiency: 0 turn-ons of MN1, 0 of MN2\nno input power was measured\n"
 
 
@@ -61,3 +61,8 @@ def test_parameters_must_hold_every_block_figure(tmp_path):
         records.load_parameters(path)
     with pytest.raises(MeasureError, match="cannot read"):
         records.load_parameters(tmp_path / "absent.json")
+
+
+@pytest.mark.parametrize("value, text", [(-0.0004, "0.00"), (-0.151, "-0.15"), (97.2457, "97.25"), (0.004, "0.00")])
+def test_fixed_drops_negative_zero(value, text):
+    assert records.fixed(value, 2) == text
