@@ -35,39 +35,33 @@ module bound_bias_model #(
   output logic bias_ok
 );
 
-  logic  powered;
-  realtime started;
+  logic powered;
 
   initial begin
     bias_ok = 1'b0;
     powered = 1'b0;
-    started = 0.0;
   end
 
-  // Track the start of the current start-up
+  // Track whether the reference can run
   always @(vddc or bias_en) begin
     if (bias_en === 1'b1 && vddc > VMIN) begin
-      if (!powered) begin
-        powered = 1'b1;
-        started = $realtime;
-      end
+      powered = 1'b1;
     end else begin
       powered = 1'b0;
       bias_ok = 1'b0;
     end
   end
 
-  // Raise BIAS_OK once the start-up has run its course
-  always @(powered) begin
-    if (powered) begin
-      fork : wait_start
-        begin
-          #(TSTART);
-          if (powered && $realtime - started >= TSTART) bias_ok = 1'b1;
-        end
-        @(negedge powered) disable wait_start;
-      join
-    end
+  // Raise BIAS_OK once a start-up has run its course
+  // A start-up that loses its supply or its enable is abandoned, and the next one starts afresh.
+  always @(posedge powered) begin
+    fork : wait_start
+      begin
+        #(TSTART);
+        bias_ok = powered;
+      end
+      @(negedge powered) disable wait_start;
+    join
   end
 
 endmodule
@@ -127,7 +121,7 @@ package bound_devices;
 endpackage
 
 // Active diode
-// One comparator with its switch's state. The bridge solver reads `gate` and calls `update` once a step.
+// The top reads `on` for the switch's gate and calls `update` once a step.
 module bound_comparator_model #(
   parameter real VON = -0.005,
   parameter real TON = 3e-6,

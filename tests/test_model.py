@@ -262,3 +262,21 @@ endmodule
     values = [float(line) for line in output.split("\n")[:2]]
     assert values[0] == pytest.approx(figures.inversion(0.7, 0.42, 0.0334), rel=1e-9)
     assert values[1] == pytest.approx(figures.inversion_slope(1.5, 0.42, 0.0334), rel=1e-9)
+
+
+def test_bias_model_starts_at_any_time_and_delay(tmp_path):
+    output = run_icarus(tmp_path, """
+module check;
+  real v;
+  logic enable, biased;
+  bound_bias_model #(.TSTART(57220.3)) bias (.vddc(v), .bias_en(enable), .bias_ok(biased));
+  initial begin
+    v = 0.9; enable = 1'b0;
+    #3842123 enable = 1'b1;
+    #57220 $display("before %b", biased);
+    #1 $display("after %b", biased);
+    $finish;
+  end
+endmodule
+""")
+    assert output.split("\\n")[:2] == ["before 0", "after 1"]
