@@ -279,4 +279,4 @@ module check;
   end
 endmodule
 """)
-    assert output.split("\\n")[:2] == ["before 0", "after 1"]
+    assert output.split("\n")[:2] == ["before 0", "after 1"]
