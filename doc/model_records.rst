@@ -119,7 +119,7 @@ delivered powers, both switch resistances and ``eta_error_pts``. It writes the p
 ``model_parameters.json`` in its run folder. Any failed simulation, unparsed figure or implausible block figure
 makes it exit non-zero.
 
-.. list-table:: Model bench at tt (``signoff sim signoff/bound.toml model --corner tt --samples 0 -j 2`` on commit 0f54bd9)
+.. list-table:: Model bench at tt (``signoff sim signoff/bound.toml model --corner tt --samples 0 -j 2``, run by ``make model-sweep`` on commit e8a7827)
    :header-rows: 1
 
    * - Figure
@@ -147,7 +147,7 @@ Efficiency sweep
 
 ``make model-sweep`` runs the model bench at tt for the parameters, the efficiency bench at tt on VSTORE of 1.1 V
 and 1.5 V and 1.4 V to 1.8 V peak in steps of 0.1 V, and the model on the same VSTORE levels in steps of 0.02 V.
-The files below are from ``make model-sweep`` on commit 495742e. The efficiency bench's rows miss their limits at
+The files below are from ``make model-sweep`` on commit ec17462. The efficiency bench's rows miss their limits at
 the lower amplitudes, which is expected of a sweep.
 
 .. list-table:: Efficiency and delivered power at tt
@@ -194,7 +194,35 @@ Cold starts
 -----------
 
 ``make model-cold-start`` runs the model from VSTORE at 0 V on 100 nF into 1 MOhm (1.5 uA at 1.5 V, a patch that
-sleeps) for 3 s, at 1.4 V and 1.8 V peak, with a step of 2 us. COLD_START_RESULTS
+sleeps) for 3 s, at 1.4 V and 1.8 V peak, with a step of 2 us. The files below are from ``make model-cold-start``
+on commit ec17462.
+
+.. list-table:: Cold starts in the model at tt, 100 nF into 1 MOhm
+   :header-rows: 1
+
+   * - Peak
+     - PGOOD rises
+     - First turn-on
+     - VSTORE passes 1.2 V
+     - VSTORE at 3 s
+     - Turn-ons in 3 s
+   * - 1.4 V
+     - 3.842 ms
+     - 3.908 ms
+     - within 6 ms
+     - 1.360 V
+     - 1199
+   * - 1.8 V
+     - 1.056 ms
+     - 1.122 ms
+     - within 2 ms
+     - 1.751 V
+     - 1200
+
+At both amplitudes the passive path carries VSTORE past the rising power-on threshold within a few milliseconds,
+BIAS_OK follows 57 us later, and the first turn-on comes in the next conduction. From then on each switch turns on
+once a cycle for the rest of the 3 s (1199 and 1200 turn-ons of both switches in 600 cycles), and VSTORE holds its
+final level with a ripple of 30 mV to 40 mV between the samples.
 
 ``doc/model/cold_start_1.4.csv`` and ``doc/model/cold_start_1.8.csv`` hold one row per millisecond with the
 columns ``time_s``, ``vstore_v`` (to 0.1 mV), ``pgood`` and ``comp_en`` (0 or 1) and ``turn_ons`` (of both switches
