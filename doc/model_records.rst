@@ -137,8 +137,8 @@ makes it exit non-zero.
 
 The bench took 111 CPU seconds (52 s of wall time on two cores). The transistor efficiency run is the longest part.
 
-The planted fault ``switch_minimum_width`` draws both switches at 0.42 um in one finger. In a copy of the project
-with the core redrawn, the bench then read 2735 ohm for the switch, 23.60 uW delivered in the model and 23.12 uW in
+The planted fault ``switch_minimum_width`` draws both switches at 0.42 um in one finger. In a copy of commit
+18d729c with the fault's patch applied and the core redrawn (``make -B layout``), the bench read 2735 ohm for the switch, 23.60 uW delivered in the model and 23.12 uW in
 the transistors, so both ``model_function`` and ``model_function_transistors`` fail, while the model still agreed
 within 0.19 points.
 
