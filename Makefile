@@ -7,7 +7,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 
 .PHONY: all layout sim crossings plots plots-por plots-offset plots-trim plots-start matplotlib test pytest signoff sweeps \
-	sizing clean
+	sizing model-sweep model-cold-start clean
 
 # Rebuild the comparator sizes and the control logic's netlist for comparison with the committed ones, and draw the core
 all: build/sizing/comparator_sizes.json build/flow/bound_ctrl.spice build/layout/bound_core.gds
@@ -82,6 +82,23 @@ plots-trim: build/layout/bound_core.gds matplotlib
 plots-start: build/layout/bound_core.gds matplotlib
 	$(call sheet_run,start,cold_start_weak --corner $(CORNERS) --samples 0,--at vpk=$(START_PEAKS))
 	$(PYTHON) doc/plots/start.py $(SHEET)_start
+
+# Model records, outside CI
+# Each takes the model's parameters from a run of the model bench at tt and writes its tables under doc/model.
+MODEL_RUN = build/signoff/model_record
+MODEL_PARAMETERS = $(MODEL_RUN)/spec/model/tt/model_parameters.json
+
+$(MODEL_PARAMETERS): build/layout/bound_core.gds
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 0 -j 2 --out $(MODEL_RUN)
+
+# The efficiency rows miss their limits at the lower amplitudes, so the exit status is set aside, and the record
+# fails on any point whose run printed no figures
+model-sweep: $(MODEL_PARAMETERS)
+	-$(SIGNOFF) sim $(CONFIG) efficiency --corner tt --samples 0 -j 2 --at vdd=1.1,1.5 --at vpk=1.4,1.5,1.6,1.7,1.8 --at trim=0 --at early=0 --out build/signoff/model_sweep
+	$(PYTHON) model/records.py sweep --parameters $(MODEL_PARAMETERS) --transistors build/signoff/model_sweep
+
+model-cold-start: $(MODEL_PARAMETERS)
+	$(PYTHON) model/records.py cold-start --parameters $(MODEL_PARAMETERS)
 
 # Unit tests, then the sign-off
 test: pytest signoff
