@@ -6,7 +6,7 @@ CORNER ?= tt
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all layout sim crossings plots plots-por plots-offset plots-trim plots-start matplotlib test pytest signoff sweeps \
+.PHONY: all layout sim crossings plots plots-por plots-offset plots-trim plots-start plots-model matplotlib test pytest signoff sweeps \
 	sizing model-sweep model-cold-start clean
 
 # Rebuild the comparator sizes and the control logic's netlist for comparison with the committed ones, and draw the core
@@ -60,7 +60,7 @@ define sheet_run
 		"signoff sim $(CONFIG) $(2) -j 2 $(strip $(3) --out) $(SHEET)_$(1)" > $(SHEET)_$(1)/made_by
 endef
 
-plots: plots-por plots-offset plots-trim plots-start
+plots: plots-por plots-offset plots-trim plots-start plots-model
 
 matplotlib:
 	$(PYTHON) -c "import matplotlib, sys; sys.exit(matplotlib.__version__ != '$(MATPLOTLIB)')" 2>/dev/null || \
@@ -82,6 +82,10 @@ plots-trim: build/layout/bound_core.gds matplotlib
 plots-start: build/layout/bound_core.gds matplotlib
 	$(call sheet_run,start,cold_start_weak --corner $(CORNERS) --samples 0,--at vpk=$(START_PEAKS))
 	$(PYTHON) doc/plots/start.py $(SHEET)_start
+
+# Curves of the model records in doc/model, which make model-sweep and make model-cold-start remake
+plots-model: matplotlib
+	$(PYTHON) doc/plots/model.py --records doc/model --output doc/figures
 
 # Model records, outside CI
 # Each takes the model's parameters from a run of the model bench at tt and writes its tables under doc/model.
