@@ -123,8 +123,14 @@ if abs(ons2 - 1) > abs(ons1 - 1)
 end
 
 * Print only what was measured
+* Below the level at which a diode conducts, both powers are leakage and the control's draw, and their ratio means
+* nothing, so only the delivered power is printed.
 if pin_avg > 0
-  echo "eta_pct = $&eta_pct"
+  if pload_avg > 0
+    echo "eta_pct = $&eta_pct"
+  else
+    echo "efficiency: no power was delivered, so no efficiency is printed"
+  end
   echo "pout_uw = $&pout_uw"
 else
   echo "no input power was measured"

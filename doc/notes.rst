@@ -539,6 +539,35 @@ A missing gate vector was counted as the other gate.
    gate now starts from a vector that never rises, so a missing one counts nothing and its row fails. A test on known
    gate waveforms shows it.
 
+Model
+-----
+
+A task named ``solve`` did not compile.
+   ``solve`` is a reserved word of SystemVerilog's constraint language, which Icarus Verilog rejects as a task name. The
+   bridge solver's task was renamed.
+
+The model turned a switch on in the wrong half-cycle while the bridge was idle.
+   The first solver iterated on the coil current and stopped when that current stopped changing, not when the loop's
+   voltages balanced, so with almost no current it settled on a wrong drain voltage. Both bridge nodes are now solved
+   together by Newton's method each step, started from the last step's solution.
+
+The model's cross-coupled PMOS pair oscillated.
+   Each PMOS gate was taken from the other node's value at the previous step, so the pair flipped every step and drew
+   about 10 mA from VSTORE. Solving both nodes together removed the oscillation, and the results stopped depending on
+   the step (0.0003 points of efficiency between steps of 0.25 us and 2 us).
+
+BIAS_OK never rose in one model cold start.
+   The reference model compared the time since its start-up began with the start-up time, and rounding in the start
+   time made that comparison fail at 1.4 V peak. BIAS_OK now rises at the end of its delay without the comparison, and a
+   test covers it.
+
+Control logic
+-------------
+
+The flow's slack script stopped on ``report_worst_slack -corner``.
+   The installed OpenROAD rejects the option (STA-0562). The script reports ``report_checks -corner NAME -format
+   slack_only`` at each corner instead.
+
 Build
 -----
 
