@@ -231,6 +231,11 @@ row's 40 ms. After the repairs of the comparator and the hold-off (Design review
 5b6c14f reads 13.6 ms there, and 8.5 ms to 11.1 ms at the other corners. Which of those changes brought the gain was
 not traced.
 
+A later run of the same sweep without 1.2 V peak, on commit 488bcae (``make plots-start``), starts one step lower at
+every corner: from 1.30 V peak at tt, ff_hot and fs_cold, and from 1.35 V peak at ss_cold and sf_hot. From 1.25 V peak
+VSTORE now stays between 0.84 V and 0.87 V, 15 mV to 101 mV higher than above. The Datasheet (section Power-on and
+start-up) has that run's table.
+
 Offset over 300 samples
 -----------------------
 

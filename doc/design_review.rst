@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any design work by reading and hand calculation against the specification and its locked
 limits. A second reading of the plan added one case (R12), and a review of the first circuit, with runs at the skewed
 corners, added five more (R13 to R17). A review of the drawn core from a fresh clone, with runs on its extraction,
-added R18 to R25. Each row gives the failing case, its severity, the fix that
+added R18 to R25. Taking the control logic through the stock flow added R26. Each row gives the failing case, its severity, the fix that
 the design carries and the run that covers it. Where that run does not exist yet, the row says so, and the item stands in
 ``signoff/pending``.
 
@@ -217,3 +217,13 @@ the design carries and the run that covers it. Where that run does not exist yet
        hold-off bench therefore pulls MN1's drain below VSS 40 us into MN2's hold-off, and row ``holdoff_blocks``
        (MN1 waits at least 150 us) catches the fault, which reads 50 us.
      - The faults of the first configuration, both caught in the CI run on commit 5b6c14f.
+   * - R26
+     - The flow times the control logic against sky130_fd_sc_hd's slow library at 1.28 V and -40 C, while VDDC runs
+       the cells from the falling power-on threshold (about 0.77 V) to 1.8 V, so no library covers the lower part of
+       that range.
+     - Cosmetic
+     - None. The logic is combinational and its inputs are static, so only its function matters below 1.28 V, and the
+       rows ``logic_setup_slack`` and ``logic_hold_slack`` judge the flow's own corners.
+     - The transistor benches simulate the flow's cells in ``spice/bound_ctrl.spice`` at every supply that they run:
+       rows ``brownout_band_stuck`` and ``brownout_band_reverse`` hold VSTORE at 0.85 V to 1.05 V, and ``en_step_ons``
+       raises EN at 1.1 V, at every corner.

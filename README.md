@@ -9,7 +9,9 @@ From 0 V the control is unpowered, and the PMOS pair with the switches' body dio
 passively. A MOS-only power-on detector then raises PGOOD and, with the beta-multiplier reference's BIAS_OK, enables the
 comparators.
 
-Every block is a hand-written SPICE subcircuit on the kit's devices. The core (bound_core: the PMOS pair, both switches,
+Every analog block is a hand-written SPICE subcircuit on the kit's devices, and the control logic is SystemVerilog
+taken through the kit's stock OpenROAD flow. A real-number SystemVerilog model (model/bound.sv) stands in for the
+whole rectifier in the patch's top-level simulations in Icarus Verilog, with its parameters taken from block runs. The core (bound_core: the PMOS pair, both switches,
 both comparators and the hold-off) is drawn by `layout/core.py` with klayout.db, and every bench that uses the core runs
 on its layout's extraction. The reference, the power-on detector and the control logic are not drawn, and run as
 schematics with junction areas and estimated wire loads.
@@ -38,7 +40,7 @@ schematics with junction areas and estimated wire loads.
 | bound_holdoff | spice/bound_holdoff.spice | Blocks both comparators' turn-on for about 300 us after either gate falls |
 | bound_bias | spice/bound_bias.spice | Weak-inversion beta multiplier (K = 4), start-up, three 10 nA outputs, and BIAS_OK from a replica output compared with a threshold current |
 | bound_por | spice/bound_por.spice | Power-on detector: an NMOS on a PMOS diode ladder against a native NMOS current, with hysteresis |
-| bound_ctrl | spice/bound_ctrl.spice | sky130_fd_sc_hd cells at VDDC: COMP_EN = EN and POR_OK and BIAS_OK, BIAS_EN = EN and POR_OK, trim decode |
+| bound_ctrl | rtl/bound_ctrl.sv, spice/bound_ctrl.spice | COMP_EN = EN and POR_OK and BIAS_OK, BIAS_EN = EN and POR_OK, PGOOD = POR_OK, trim decode. The SPICE view is the stock OpenROAD flow's synthesised netlist in sky130_fd_sc_hd cells at VDDC, written by flow/netlist.py |
 
 ## Ports of bound_top
 
@@ -159,7 +161,8 @@ Benches). The simulations' share by bench, from the same run, with eight runs at
 
 ## Running it
 
-You need ngspice, Python 3 with numpy, scipy and pytest, and the sign-off command `signoff`, which this project needs as
+You need ngspice, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME,
+Python 3 with numpy, scipy and pytest (matplotlib for the plots), and the sign-off command `signoff`, which this project needs as
 a tool and does not contain. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in `signoff/pending`.
 
@@ -167,7 +170,10 @@ everything that failed is listed in `signoff/pending`.
 |---|---|
 | `make test` | The project's test command: pytest, then `signoff run` on every configuration in signoff/ |
 | `make sim` | The whole circuit at tt in about two minutes: the nominal efficiency runs (1.8 V peak into 1.1 V and 1.5 V, with delivered power and turn-ons per cycle) and the cold start. `CORNER=ss_cold` picks another corner |
-| `make all` | Rebuilds the comparator sizes from the committed sweep, which the sign-off compares with the committed file, and draws the core into build/layout/bound_core.gds |
+| `make all` | Rebuilds the comparator sizes from the committed sweep and the control logic's netlist from the flow's synthesis, which the sign-off compares with the committed files, and draws the core into build/layout/bound_core.gds |
+| `make model-sweep` | Efficiency and delivered power against amplitude at tt, model and transistors, into doc/model (about 7 CPU-minutes) |
+| `make model-cold-start` | Cold starts of 3 s in the model at 1.4 V and 1.8 V peak, into doc/model (about 11 CPU-minutes) |
+| `make plots` | Re-runs the datasheet's simulations and redraws its figures and tables in doc/figures (about 20 CPU-minutes, with matplotlib 3.10.8) |
 | `make layout` | Draws the core alone, with $PYTHON_EXE (a Python with the klayout module) |
 | `make crossings` | Runs the block benches at the crossings of the specification's ranges, outside CI, recorded in the document Crossings |
 | `make sweeps` | Re-runs the device sweeps behind the geometric program |
@@ -178,7 +184,9 @@ CI runs `.ci/run`, which installs the Python packages, runs `make all` and `make
 
 ## Documents
 
-The comparator's sizing is described in Comparator sizing, in the sizing folder. The documents in doc/ are Design review
+The comparator's sizing is described in Comparator sizing, in the sizing folder. The documents in doc/ are the
+Datasheet (the user's guide to BOUND, with its curves), Real-number model (the model, its parameters and its records),
+Design review
 (the review of the plan, with the run that covers each finding), Design notes (the failures met, with their causes and
 fixes) and Crossings (the runs at the crossings of the specification's ranges, the cold starts from weak sources and the
 peak device voltages). The method follows M. Hershenson, "CMOS analog circuit design via geometric programming" (sections III-A
