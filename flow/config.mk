@@ -21,3 +21,9 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ss_n40C_1v28.lib
 export FAST_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
+
+# Feedthrough buffers
+# PGOOD and TRIM_T0 follow an input directly. The platform's buf_4 for such ports slows every transistor bench by about
+# a tenth, and a static output needs no drive, so buf_1 is set with override, which the platform's own later
+# assignment would otherwise replace.
+override export MIN_BUF_CELL_AND_PORTS = sky130_fd_sc_hd__buf_1 A X
