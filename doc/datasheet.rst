@@ -81,6 +81,147 @@ Operating conditions
 The figures below hold at five corners: tt (1.5 V, 25 C), ss_cold (ss, 1.1 V, 0 C, passives high), ff_hot (ff, 1.8 V,
 70 C, passives low), sf_hot (sf, 1.1 V, 70 C) and fs_cold (fs, 1.1 V, 0 C).
 
+Electrical characteristics
+--------------------------
+
+Every figure below is from the CI run on commit 5b6dbd2 (``.ci/run``, which runs ``signoff run`` on every
+configuration), and the README's results table gives every row of that run. The value is the worst over the five
+corners unless a corner is named. "Extracted core" means that the core ran on its layout's extraction with the
+reference, the power-on detector and the control logic's cells as schematics with estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 26 12 20 8 10
+
+   * - Parameter
+     - Conditions
+     - Limit
+     - Value
+     - Unit
+     - From
+   * - Efficiency at the terminals
+     - 1.8 V peak, VSTORE held at 1.5 V
+     - at least 75
+     - 96.99 (sf_hot), 97.25 at tt
+     - %
+     - extracted core
+   * - Delivered power
+     - 1.8 V peak into 1.5 V, tt
+     - at least 35
+     - 46.78
+     - uW
+     - extracted core
+   * - Delivered power
+     - 1.8 V peak into 1.1 V and 1.5 V, every corner
+     - at least 35
+     - 46.22 (sf_hot, 1.5 V) to 113.3 (1.1 V)
+     - uW
+     - extracted core
+   * - Turn-ons of each switch
+     - each input cycle, every corner, 1.1 V and 1.5 V
+     - exactly 1
+     - 1
+     - per cycle
+     - extracted core
+   * - Control quiescent current
+     - VSTORE 1.5 V, tt
+     - at most 240
+     - 95.3
+     - nA
+     - extracted core
+   * - Reverse current into the inputs
+     - input idle, VSTORE 1.8 V, 70 C
+     - at most 10
+     - 0.155 (ff_hot)
+     - nA
+     - extracted core
+   * - Cold start to 1.2 V
+     - 1.8 V peak, no load
+     - at most 40
+     - 1.55 (tt)
+     - ms
+     - extracted core
+   * - Cold start to 1.5 V
+     - 1.8 V peak, no load
+     - at most 40
+     - 3.44 (tt)
+     - ms
+     - extracted core
+   * - Cold start to 1.2 V
+     - 1.4 V peak, no load
+     - at most 40
+     - 13.6 (ss_cold)
+     - ms
+     - extracted core
+   * - Offset before trim, mean and 3 sigma
+     - 30 mismatch samples, tt
+     - -20 to 20
+     - -7.99 to 11.46
+     - mV
+     - schematic of the core
+   * - Power-on rising threshold
+     - VDDC ramp, every corner
+     - 0.8 to 1.05
+     - 0.857 (fs_cold) to 0.939 (sf_hot)
+     - V
+     - schematic
+   * - Power-on hysteresis
+     - every corner
+     - at least 40
+     - 70.8 (ff_hot)
+     - mV
+     - schematic
+   * - Power-on falling threshold
+     - fall of 0.36 V/ms
+     - at least 0.7
+     - 0.765 (tt)
+     - V
+     - schematic
+   * - Reference settling to 5 %
+     - after power-up
+     - at most 2
+     - 0.90 (fs_cold)
+     - ms
+     - schematic
+   * - Reference current
+     - after power-up
+     - at least 5
+     - 7.16 (ss_cold) to 14.2
+     - nA
+     - schematic
+   * - Peak voltage across a power device
+     - part 14 mV early or late, untrimmed, VSTORE 1.7 V
+     - at most 1.95
+     - 2.41 (fs_cold, late part), not met
+     - V
+     - extracted core
+   * - Model efficiency against the transistors
+     - 1.8 V peak into 1.5 V, tt
+     - at most 3
+     - 0.046
+     - points
+     - model and extracted core
+   * - Control logic bench failures
+     - every input and the power-on sequence
+     - 0
+     - 0
+     - 
+     - RTL in Icarus
+   * - Control logic setup and hold slack
+     - slow and fast library corners, 5 % derate
+     - at least 0
+     - 990.25 and 0.588
+     - ns
+     - stock flow
+   * - Control logic routing and DRC violations
+     - routed block
+     - 0
+     - 0
+     - 
+     - stock flow
+
+Every row is met except the peak device voltage (see Peak device voltage and Unmet rows).
+
 Power-on and start-up
 ---------------------
 
@@ -326,3 +467,13 @@ not drawn.
 
 .. image:: bound_core_layout.png
    :alt: Layout of bound_core
+
+Unmet rows
+----------
+
+One row of the specification's table is not met. ``peak_voltage`` holds the largest voltage across any two terminals of
+MP1, MP2, MN1 or MN2 to 1.95 V for a part whose comparators are about 14 mV early or late, untrimmed, at VSTORE 1.7 V
+and 1.8 V peak. Its best figure is 2.41 V, for a late part at fs_cold (2.39 V at tt, and 1.96 V to 2.01 V for an early
+part), in the CI run on commit 5b6dbd2. Three attempts to bring it down are recorded in the design review (R21) and the
+design notes: a trim table, 300 fF on each gate, and a capacitor switched onto a falling gate. None met the row without
+breaking another, and the row stays open in ``signoff/pending``.

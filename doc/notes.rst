@@ -568,6 +568,12 @@ The flow's slack script stopped on ``report_worst_slack -corner``.
    The installed OpenROAD rejects the option (STA-0562). The script reports ``report_checks -corner NAME -format
    slack_only`` at each corner instead.
 
+Every transistor bench ran about a sixth slower on the flow's netlist of the control logic.
+   The stock flow buffers an output that follows an input directly (PGOOD and TRIM_T0) with the platform's buf_4, and
+   the tt efficiency run took 36 s against 31 s on the earlier hand-written cells (one run at a time, on commit
+   d3ba1b7). The flow configuration now sets buf_1 for such ports with ``override``, because the platform's later
+   assignment replaces an ordinary one, and the same run takes 31 s.
+
 Build
 -----
 

@@ -70,94 +70,111 @@ threshold of comparator 2 (row core_offset).
 
 ## Results
 
-Every figure below is from the CI run on commit 5b6c14f on 2026-12-26 (`.ci/run` on a fresh clone with an empty HOME,
+Every figure below is from the CI run on commit 5b6dbd2 on 2026-12-26 (`.ci/run` on a fresh clone with an empty HOME,
 which runs `signoff run signoff/bound.toml` and `signoff run signoff/bound_core.toml`). That clone had no shared folder
 beside it, so its lock check had nothing to compare with. Every row whose bench contains the core (the power path, the
-comparators and the hold-off) ran on the core's layout extraction. The reference, the power-on detector and the control
-logic ran as schematics with estimated wire loads, and the Status column, which is the sign-off's wording, therefore
-reads "on the schematic" for every row of the first configuration. Worst is the worst value over the corners and
-samples that the row names, and Where is where it fell. The last row is the drawn core's own configuration, which ended
-SIGNOFF PASS with zero DRC errors in both decks and an LVS match.
+comparators, the hold-off and the model bench's block runs) ran on the core's layout extraction. The reference, the
+power-on detector and the control logic's cells ran as schematics with estimated wire loads, and the Status column,
+which is the sign-off's wording, therefore reads "on the schematic" for every simulated row of the first
+configuration. The model rows compare the real-number model in Icarus with those transistors, and the logic rows come
+from Icarus and the stock OpenROAD flow. Worst is the worst value over the corners and samples that the row names, and
+Where is where it fell. The last row is the drawn core's own configuration, which ended SIGNOFF PASS with zero DRC
+errors in both decks and an LVS match.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Efficiency at the terminals, 1.8 V peak, VSTORE held at 1.5 V | at least 75 | 96.989 | % | sf_hot vdd=1.5 vpk=1.8 | 96.989 | 97.337 | met on the schematic |
 | Efficiency at the terminals, typical (stretch) | at least 85 | 97.246 | % | tt vdd=1.5 vpk=1.8 | 97.246 | 97.246 | met on the schematic (stretch) |
-| Power delivered into VSTORE at 1.5 V from 1.8 V peak, typical | at least 35 | 46.784 | uW | tt vdd=1.5 vpk=1.8 | 46.784 | 46.784 | met on the schematic |
-| Power delivered into VSTORE held at 1.1 V and 1.5 V from 1.8 V peak | at least 35 | 46.22 | uW | sf_hot vdd=1.5 vpk=1.8 | 46.22 | 113.33 | met on the schematic |
+| Power delivered into VSTORE at 1.5 V from 1.8 V peak, typical | at least 35 | 46.781 | uW | tt vdd=1.5 vpk=1.8 | 46.781 | 46.781 | met on the schematic |
+| Power delivered into VSTORE held at 1.1 V and 1.5 V from 1.8 V peak | at least 35 | 46.217 | uW | sf_hot vdd=1.5 vpk=1.8 | 46.217 | 113.33 | met on the schematic |
 | Turn-ons of each low-side switch in one input cycle (no chatter) | at least 1, at most 1 | 1 | per cycle | tt vdd=1.1 vpk=1.8 | 1 | 1 | met on the schematic |
-| Current from VSTORE into the inputs, input idle, VSTORE 1.8 V, 70 C | at most 10 | 0.15514 | nA | ff_hot temp=70 vdd=1.8 | 0.026009 | 0.15514 | met on the schematic |
-| Cold start from 0 V to 1.2 V, 1.8 V peak, no load | at most 40 | 1.555 | ms | tt vpk=1.8 | 1.4064 | 1.555 | met on the schematic |
-| Control quiescent current at VSTORE 1.5 V | at most 240 | 95.25 | nA | tt vdd=1.5 | 95.25 | 95.25 | met on the schematic |
-| Control quiescent current at VSTORE 1.5 V (stretch) | at most 120 | 95.25 | nA | tt vdd=1.5 | 95.25 | 95.25 | met on the schematic (stretch) |
-| Active-diode offset before trim, mean and 3 sigma | at least -20, at most 20 | 11.476 | mV | tt, 3sigma of 30 samples | -8.0013 | 11.476 | met on the schematic |
+| Current from VSTORE into the inputs, input idle, VSTORE 1.8 V, 70 C | at most 10 | 0.15513 | nA | ff_hot temp=70 vdd=1.8 | 0.026009 | 0.15513 | met on the schematic |
+| Cold start from 0 V to 1.2 V, 1.8 V peak, no load | at most 40 | 1.5525 | ms | tt vpk=1.8 | 1.4111 | 1.5525 | met on the schematic |
+| Control quiescent current at VSTORE 1.5 V | at most 240 | 95.253 | nA | tt vdd=1.5 | 95.253 | 95.253 | met on the schematic |
+| Control quiescent current at VSTORE 1.5 V (stretch) | at most 120 | 95.253 | nA | tt vdd=1.5 | 95.253 | 95.253 | met on the schematic (stretch) |
+| Active-diode offset before trim, mean and 3 sigma | at least -20, at most 20 | 11.457 | mV | tt, 3sigma of 30 samples | -7.9896 | 11.457 | met on the schematic |
 | Power-on rising threshold | at least 0.8, at most 1.05 | 0.85658 | V | fs_cold | 0.85658 | 0.93902 | met on the schematic |
 | Power-on hysteresis | at least 40 | 70.833 | mV | ff_hot | 70.833 | 134.67 | met on the schematic |
 | Reference settling to within 5% after power-up | at most 2 | 0.9025 | ms | fs_cold | 0.016893 | 0.9025 | met on the schematic |
 | Reference current after power-up (start-up shown) | at least 5 | 7.1567 | nA | ss_cold | 7.1567 | 14.24 | met on the schematic |
 | Comparator current, simulation against the geometric program | at most 15 | 3.02 | % | tt | 3.02 | 3.02 | met |
 | Comparator delay, simulation against the geometric program | at most 15 | 4.76 | % | tt | 4.76 | 4.76 | met |
-| Model efficiency against the transistors | at most 3 |  | points |  |  |  | not measured |
-| Self-checking logic bench and reset test, failures and unknown outputs | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Routing and DRC violations of the logic | at most 0 |  |  |  |  |  | not measured |
+| Model efficiency against the transistors | at most 3 | 0.0461 | points | tt | 0.0461 | 0.0461 | met on the schematic |
+| Self-checking logic bench and reset test, failures and unknown outputs | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 | 990.25 | ns | tt | 990.25 | 990.25 | met |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.588 | ns | tt | 0.588 | 0.588 | met |
+| Routing and DRC violations of the logic | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Edges of POR_OK above 0.3 V of supply over one ramp up and down (it switches exactly once each way) | at least 2, at most 2 | 2 |  | tt | 2 | 2 | met on the schematic |
 | Highest POR_OK from 0 V up to 50 mV below the rising threshold | at most 0.1 | 0.02429 | V | fs_cold | 0.0005661 | 0.02429 | met on the schematic |
 | Falling threshold read on a fall from 1.8 V to 0 V in 5 ms (0.36 V/ms), so that POR_OK follows the patch's fastest discharge | at least 0.7 | 0.76485 | V | tt | 0.76485 | 0.82492 | met on the schematic |
 | Current of the power-on detector held at 1.5 V, the plan's allocation within the control's 240 nA | at most 30 | 1.9141 | nA | tt vdd=1.5 | 1.9141 | 1.9141 | met on the schematic |
-| Shorter hold-off after either gate falls, longer than the drain's ring and the minimum on-time | at least 150 | 255.93 | us | ff_hot | 255.93 | 425.73 | met on the schematic |
-| Longer hold-off after either gate falls, inside the shortest dead time of 1 ms | at most 600 | 426.41 | us | sf_hot | 256.01 | 426.41 | met on the schematic |
-| Hold-off after the later of two overlapping gates, timed from the later fall (HOLD keeps a comparator from turning on inside a hold-off) | at least 150, at most 600 | 254.29 | us | ff_hot | 254.29 | 426.11 | met on the schematic |
-| Time from GATE2's fall to MN1's turn-on when MN1's drain is pulled below VSS 40 us into the hold-off (HOLD holds the turn-on until the hold-off ends) | at least 150 | 256 | us | ff_hot | 256 | 425.73 | met on the schematic |
+| Shorter hold-off after either gate falls, longer than the drain's ring and the minimum on-time | at least 150 | 255.28 | us | ff_hot | 255.28 | 425.46 | met on the schematic |
+| Longer hold-off after either gate falls, inside the shortest dead time of 1 ms | at most 600 | 425.96 | us | sf_hot | 255.84 | 425.96 | met on the schematic |
+| Hold-off after the later of two overlapping gates, timed from the later fall (HOLD keeps a comparator from turning on inside a hold-off) | at least 150, at most 600 | 255.92 | us | ff_hot | 255.92 | 426.31 | met on the schematic |
+| Time from GATE2's fall to MN1's turn-on when MN1's drain is pulled below VSS 40 us into the hold-off (HOLD holds the turn-on until the hold-off ends) | at least 150 | 255.28 | us | ff_hot | 255.28 | 425.46 | met on the schematic |
 | HOLD at the end of the run, long after the last gate fell | at most 0.1 | 1.4376e-08 | V | ss_cold | 1.046e-08 | 1.4376e-08 | met on the schematic |
-| Cold start from 0 V to 1.5 V, which only the active path reaches, 1.8 V peak, no load | at most 40 | 3.4386 | ms | tt vpk=1.8 | 1.6497 | 3.4386 | met on the schematic |
+| Cold start from 0 V to 1.5 V, which only the active path reaches, 1.8 V peak, no load | at most 40 | 3.4375 | ms | tt vpk=1.8 | 1.6625 | 3.4375 | met on the schematic |
 | Largest number of turn-ons of either switch in one cycle after EN rises at the first conduction peak, VSTORE released from 1.1 V at the edge (exactly one, so the comparators take over and do not chatter) | at least 1, at most 1 | 1 | per cycle | tt vdd=1.1 vpk=1.8 | 1 | 1 | met on the schematic |
-| Largest shortfall of VSTORE on 100 nF after EN rises at the first conduction peak, against the same run with EN held low, VSTORE released from 1.1 V at the edge | at most 20 | 2.2308 | mV | ss_cold vdd=1.1 vpk=1.8 | 0.3334 | 2.2308 | met on the schematic |
-| Lowest VSTORE while 1 mA is drawn inside a conduction of MN2, from 300 us after GATE2 rises until VSTORE reaches 0.5 V | at most 0.55 | 0.49429 | V | ss_cold vpk=1.8 | 0.48755 | 0.49429 | met on the schematic |
-| Largest current from VSTORE into the power stage from the dip to the end of the run (a switch and the PMOS pair in series) | at most 100 | 5.2077 | uA | ss_cold vpk=1.8 | 0.88066 | 5.2077 | met on the schematic |
+| Largest shortfall of VSTORE on 100 nF after EN rises at the first conduction peak, against the same run with EN held low, VSTORE released from 1.1 V at the edge | at most 20 | 2.2176 | mV | ss_cold vdd=1.1 vpk=1.8 | 0.33343 | 2.2176 | met on the schematic |
+| Lowest VSTORE while 1 mA is drawn inside a conduction of MN2, from 300 us after GATE2 rises until VSTORE reaches 0.5 V | at most 0.55 | 0.49961 | V | sf_hot vpk=1.8 | 0.4875 | 0.49961 | met on the schematic |
+| Largest current from VSTORE into the power stage from the dip to the end of the run (a switch and the PMOS pair in series) | at most 100 | 4.701 | uA | tt vpk=1.8 | 1.1388 | 4.701 | met on the schematic |
 | Turn-ons of each switch per cycle once VSTORE has recovered from the dip | at least 1, at most 1 | 1 | per cycle | tt vpk=1.8 | 1 | 1 | met on the schematic |
 | Times a gate is still high when its own drain is pulled high, VSTORE held between the falling power-on threshold and 1.1 V | at most 0 | 0 |  | tt vband=0.85 vpk=1.8 | 0 | 0 | met on the schematic |
-| Charge drawn from VSTORE by the power stage per cycle in the starved band (about 1 % of the charge delivered per cycle) | at most 2 | 0.039726 | nC per cycle | ss_cold vband=1.05 vpk=1.8 | 6.6725e-05 | 0.039726 | met on the schematic |
-| Largest voltage across any two terminals of MP1, MP2, MN1 or MN2 with both comparators about 14 mV early or late (three sigma), untrimmed, VSTORE 1.7 V, against the 1.95 V to which SkyWater's Device Details (sections 1.8V NMOS FET and 1.8V PMOS FET) give the 1.8 V devices' models as valid | at most 1.95 | 2.3955 | V | fs_cold early=-0.0175 trim=0 vdd=1.7 vpk=1.8 | 1.9619 | 2.3955 | missed on the schematic |
-| Charge driven back from VSTORE into the power stage after the source stops 55 us into a conduction, inside the minimum on-time (about 5 % of what one conduction delivers at 1.5 V) | at most 4 | 3.63 | nC | ss_cold vpk=1.8 | 2.3603 | 3.63 | met on the schematic |
+| Charge drawn from VSTORE by the power stage per cycle in the starved band (about 1 % of the charge delivered per cycle) | at most 2 | 0.042263 | nC per cycle | ss_cold vband=1.05 vpk=1.8 | 6.6736e-05 | 0.042263 | met on the schematic |
+| Largest voltage across any two terminals of MP1, MP2, MN1 or MN2 with both comparators about 14 mV early or late (three sigma), untrimmed, VSTORE 1.7 V, against the 1.95 V to which SkyWater's Device Details (sections 1.8V NMOS FET and 1.8V PMOS FET) give the 1.8 V devices' models as valid | at most 1.95 | 2.4082 | V | fs_cold early=-0.0175 trim=0 vdd=1.7 vpk=1.8 | 1.9638 | 2.4082 | missed on the schematic |
+| Charge driven back from VSTORE into the power stage after the source stops 55 us into a conduction, inside the minimum on-time (about 5 % of what one conduction delivers at 1.5 V) | at most 4 | 3.6395 | nC | ss_cold vpk=1.8 | 2.4137 | 3.6395 | met on the schematic |
 | Turn-ons of each switch per cycle over the offset row's seeds, untrimmed and two steps early | at least 1, at most 1 | 1 | per cycle | tt trim=0 vdd=1.5 vpk=1.8 sample 1 | 1 | 1 | met on the schematic |
 | Turn-ons of each switch per cycle with both comparators about 14 mV early (three sigma), at every trim code | at least 1, at most 1 | 1 | per cycle | tt early=0.0175 trim=0 vdd=1.5 vpk=1.8 | 1 | 1 | met on the schematic |
 | Turn-ons of each switch per cycle with both comparators about 14 mV early (three sigma), VSTORE 1.7 V, untrimmed and two steps early | at least 1, at most 1 | 1 | per cycle | tt early=0.0175 trim=0 vdd=1.7 vpk=1.8 | 1 | 1 | met on the schematic |
-| Cold start from 0 V to 1.2 V at the source's lowest amplitude, 1.4 V peak, no load, which the passive path alone does not reach | at most 40 | 13.554 | ms | ss_cold vpk=1.4 vstop=1.22 | 8.5328 | 13.554 | met on the schematic |
+| Cold start from 0 V to 1.2 V at the source's lowest amplitude, 1.4 V peak, no load, which the passive path alone does not reach | at most 40 | 13.555 | ms | ss_cold vpk=1.4 vstop=1.22 | 8.5297 | 13.555 | met on the schematic |
+| Power delivered into VSTORE at 1.5 V from 1.8 V peak in the model, with parameters from block runs at the corner | at least 35 | 46.82 | uW | tt | 46.82 | 46.82 | met on the schematic |
+| Power delivered into VSTORE at 1.5 V from 1.8 V peak in the transistors of the model bench | at least 35 | 46.78 | uW | tt | 46.78 | 46.78 | met on the schematic |
 | Turn-off threshold of a comparator of the drawn core, drain ramped through 1 Ohm, bias and enable from the bench | at least -20, at most 20 | 1.813 | mV | ss_cold | 0.11571 | 1.813 | met |
 
-Every row that has a bench is met except the peak voltage across the power devices of a part three sigma early or late
-at VSTORE 1.7 V, which reads 2.40 V against the 1.95 V to which the kit's 1.8 V devices are modelled. Design review
-(R21) and Design notes give its cause and the three attempts made on it, and it stands in `signoff/pending`. The rows of
-the model and the control logic are not measured because those parts are not built yet, and they are listed there too.
-The first configuration therefore ended SIGNOFF OPEN.
+Every row is met except the peak voltage across the power devices of a part three sigma early or late at VSTORE
+1.7 V, which reads 2.41 V against the 1.95 V to which the kit's 1.8 V devices are modelled. Design review (R21) and
+Design notes give its cause and the three attempts made on it, and it stands in `signoff/pending`. The first
+configuration therefore ended SIGNOFF OPEN.
 
-Four planted faults are caught: a reference without its start-up fails the start-up row, both comparators' HOLD inputs
-tied to VSS fail the hold-off bench's row for a turn-on asked for inside a hold-off, a comparator whose FREE input is
-tied to the supply turns each switch on twice a cycle in the early stress at VSTORE 1.7 V, and a comparator drawn
-without its REF port fails LVS of the drawn core.
+Seven planted faults are caught. In the first configuration:
 
-The CI run took 921 s of wall time and 103.3 CPU-minutes on 8 cores. The first configuration runs at ngspice's default
+| Fault | Slip | Caught by |
+|---|---|---|
+| reference_no_startup | The reference without its start-up | reference_startup, 0.0011 nA at ss_cold |
+| holdoff_disconnected | Both comparators' HOLD inputs tied to VSS | holdoff_blocks, 49.5 us at ss_cold |
+| free_unconnected | Each comparator's FREE input tied to the supply | stability_early_high, 2 turn-ons a cycle at tt |
+| switch_minimum_width_model | Both switches drawn at 0.42 um in one finger | model_function, 23.6 uW in the model at tt |
+| switch_minimum_width_transistors | The same patch | model_function_transistors, 23.1 uW in the transistors at tt |
+| logic_comp_en_without_bias | COMP_EN no longer waits for BIAS_OK | logic_bench, 124 failures |
+
+In the drawn core's configuration, a comparator drawn without its REF port fails LVS.
+
+The CI run took 1578 s of wall time and 153.0 CPU-minutes on 8 cores. The first configuration runs at ngspice's default
 relative tolerance of 1e-3, since a whole run at 1e-4 read the same turn-on counts and states (Design notes, section
-Benches). The simulations' share by bench, from the same run, with eight runs at a time:
+Benches). The simulations' share by bench, from the same run, with eight runs at a time. Minutes add up each run's
+wall time, from its command file to the last line of its log, and each run uses one thread:
 
-| Bench | Runs | CPU-minutes | Each, s |
+| Bench | Runs | Minutes | Each, s |
 |---|---|---|---|
-| efficiency | 89 | 41.9 | 28 |
-| brownout_band | 15 | 20.8 | 83 |
-| brownout_dip | 5 | 7.3 | 88 |
-| source_stop | 5 | 7.2 | 87 |
-| offset | 30 | 5.8 | 12 |
-| en_step | 5 | 5.6 | 67 |
-| free_unconnected fault (efficiency) | 10 | 5.1 | 31 |
-| holdoff | 5 | 2.2 | 26 |
-| holdoff_disconnected fault (holdoff) | 5 | 1.8 | 21 |
-| cold_start | 5 | 1.1 | 13 |
-| cold_start_weak | 5 | 1.0 | 12 |
-| core_offset (drawn core) | 5 | 1.0 | 12 |
-| por, reverse, quiescent, reference and the reference fault | 22 | 1.4 | |
-| all simulations | 207 | 102.2 | |
+| efficiency | 89 | 65.0 | 44 |
+| brownout_band | 15 | 23.4 | 94 |
+| free_unconnected fault (efficiency) | 10 | 15.6 | 94 |
+| source_stop | 5 | 10.3 | 124 |
+| offset | 30 | 8.6 | 17 |
+| brownout_dip | 5 | 7.8 | 94 |
+| en_step | 5 | 7.3 | 87 |
+| holdoff_disconnected fault (holdoff) | 5 | 5.1 | 61 |
+| holdoff | 5 | 3.9 | 47 |
+| switch and logic faults (model and logic benches) | 3 | 2.8 | 55 |
+| cold_start_weak | 5 | 1.6 | 19 |
+| core_offset (drawn core) | 5 | 1.3 | 16 |
+| cold_start | 5 | 1.0 | 12 |
+| por, reverse, quiescent, reference and the reference fault | 22 | 1.8 | |
+| all simulations | 210 | 155.5 | |
+
+The model, logic, flow and sizing benches are commands, which this table does not count. The same efficiency run took
+31 s alone on this machine, so most of the growth over the 28 s of the earlier run on commit 5b6c14f is the load of
+eight runs at a time on this host.
 
 ## Running it
 
