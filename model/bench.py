@@ -54,12 +54,8 @@ vt1 TRIM_T1 0 0
 vt2 TRIM_T2 0 0
 * VSTORE falls to VSS with the drains, so that the PMOS pair stays off while both drains are below VSS
 vstore VSTORE 0 {store}
-* 10 nA into each bias input through an NMOS mirror, as the reference sinks it
-iref VDDC NREF 10n
-xmref NREF NREF 0 0 sky130_fd_pr__nfet_01v8 W=1.5 L=6 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmsink1 IB1 NREF 0 0 sky130_fd_pr__nfet_01v8 W=1.5 L=6 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmsink2 IB2 NREF 0 0 sky130_fd_pr__nfet_01v8 W=1.5 L=6 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmsink3 IB3 NREF 0 0 sky130_fd_pr__nfet_01v8 W=1.5 L=6 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+vbias BIAS_SUPPLY 0 {supply}
+.include {ROOT / "benches" / "bias_sinks.inc"}
 vdrain1 INP 0 {drain}
 vdrain2 INN 0 {drain}
 xcore INP INN VSTORE VDDC 0 COMP_EN IB1 IB2 IB3 TRIM_T2 TRIM_T1 TRIM_T0 bound_core

@@ -35,13 +35,8 @@ ven COMP_EN 0 {supply}
 vt0 TRIM_T0 0 0
 vt1 TRIM_T1 0 0
 vt2 TRIM_T2 0 0
-* 10 nA into each bias input through an NMOS mirror, as the reference sinks it
-* An ideal sink would pull an idle input below VSS and open the hold-off's pass device.
-iref VSTORE NREF 10n
-xmref NREF NREF 0 0 sky130_fd_pr__nfet_01v8 W=1.5 L=6 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmsink1 IB1 NREF 0 0 sky130_fd_pr__nfet_01v8 W=1.5 L=6 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmsink2 IB2 NREF 0 0 sky130_fd_pr__nfet_01v8 W=1.5 L=6 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmsink3 IB3 NREF 0 0 sky130_fd_pr__nfet_01v8 W=1.5 L=6 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+vbias BIAS_SUPPLY 0 {supply}
+.include {ROOT / "benches" / "bias_sinks.inc"}
 vinp INP 0 {supply}
 vsense INN 0 {source}
 * Comparator 2 drives its own switch, the hold-off input and the wiring inside the core, drawn or not.
