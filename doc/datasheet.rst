@@ -84,7 +84,7 @@ The figures below hold at five corners: tt (1.5 V, 25 C), ss_cold (ss, 1.1 V, 0 
 Electrical characteristics
 --------------------------
 
-Every figure below is from the CI run on commit 5b6dbd2 (``.ci/run``, which runs ``signoff run`` on every
+Every figure below is from the CI run on commit 138b016 (``.ci/run``, which runs ``signoff run`` on every
 configuration), and the README's results table gives every row of that run. The value is the worst over the five
 corners unless a corner is named. "Extracted core" means that the core ran on its layout's extraction with the
 reference, the power-on detector and the control logic's cells as schematics with estimated wire loads.
@@ -474,6 +474,6 @@ Unmet rows
 One row of the specification's table is not met. ``peak_voltage`` holds the largest voltage across any two terminals of
 MP1, MP2, MN1 or MN2 to 1.95 V for a part whose comparators are about 14 mV early or late, untrimmed, at VSTORE 1.7 V
 and 1.8 V peak. Its best figure is 2.41 V, for a late part at fs_cold (2.39 V at tt, and 1.96 V to 2.01 V for an early
-part), in the CI run on commit 5b6dbd2. Three attempts to bring it down are recorded in the design review (R21) and the
+part), in the CI run on commit 138b016. Three attempts to bring it down are recorded in the design review (R21) and the
 design notes: a trim table, 300 fF on each gate, and a capacitor switched onto a falling gate. None met the row without
 breaking another, and the row stays open in ``signoff/pending``.

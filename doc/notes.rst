@@ -539,6 +539,12 @@ A missing gate vector was counted as the other gate.
    gate now starts from a vector that never rises, so a missing one counts nothing and its row fails. A test on known
    gate waveforms shows it.
 
+The sizing bench's delay error moved from 4.76 % to 6.17 % when its bias sinks moved to a source of their own.
+   The bench reads the turn-on edge at steps of up to 0.1 us, and a second source at the same voltage changed the
+   solver's steps so that the turn-on read 3.986 us against 3.933 us (runs at tt on commits 138b016 and bb50b9c). That
+   53 ns is half a step, so the delay error is resolved to about 1.5 points. Nothing in the circuit changed, and the
+   row holds the error to 15 %.
+
 Model
 -----
 

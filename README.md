@@ -70,7 +70,7 @@ threshold of comparator 2 (row core_offset).
 
 ## Results
 
-Every figure below is from the CI run on commit 5b6dbd2 on 2026-12-26 (`.ci/run` on a fresh clone with an empty HOME,
+Every figure below is from the CI run on commit 138b016 on 2026-12-26 (`.ci/run` on a fresh clone with an empty HOME,
 which runs `signoff run signoff/bound.toml` and `signoff run signoff/bound_core.toml`). That clone had no shared folder
 beside it, so its lock check had nothing to compare with. Every row whose bench contains the core (the power path, the
 comparators, the hold-off and the model bench's block runs) ran on the core's layout extraction. The reference, the
@@ -98,7 +98,7 @@ errors in both decks and an LVS match.
 | Reference settling to within 5% after power-up | at most 2 | 0.9025 | ms | fs_cold | 0.016893 | 0.9025 | met on the schematic |
 | Reference current after power-up (start-up shown) | at least 5 | 7.1567 | nA | ss_cold | 7.1567 | 14.24 | met on the schematic |
 | Comparator current, simulation against the geometric program | at most 15 | 3.02 | % | tt | 3.02 | 3.02 | met |
-| Comparator delay, simulation against the geometric program | at most 15 | 4.76 | % | tt | 4.76 | 4.76 | met |
+| Comparator delay, simulation against the geometric program | at most 15 | 6.17 | % | tt | 6.17 | 6.17 | met |
 | Model efficiency against the transistors | at most 3 | 0.0461 | points | tt | 0.0461 | 0.0461 | met on the schematic |
 | Self-checking logic bench and reset test, failures and unknown outputs | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 | 990.25 | ns | tt | 990.25 | 990.25 | met |
@@ -149,28 +149,28 @@ Seven planted faults are caught. In the first configuration:
 
 In the drawn core's configuration, a comparator drawn without its REF port fails LVS.
 
-The CI run took 1578 s of wall time and 153.0 CPU-minutes on 8 cores. The first configuration runs at ngspice's default
+The CI run took 1467 s of wall time and 147.1 CPU-minutes on 8 cores. The first configuration runs at ngspice's default
 relative tolerance of 1e-3, since a whole run at 1e-4 read the same turn-on counts and states (Design notes, section
 Benches). The simulations' share by bench, from the same run, with eight runs at a time. Minutes add up each run's
 wall time, from its command file to the last line of its log, and each run uses one thread:
 
 | Bench | Runs | Minutes | Each, s |
 |---|---|---|---|
-| efficiency | 89 | 65.0 | 44 |
-| brownout_band | 15 | 23.4 | 94 |
-| free_unconnected fault (efficiency) | 10 | 15.6 | 94 |
-| source_stop | 5 | 10.3 | 124 |
-| offset | 30 | 8.6 | 17 |
+| efficiency | 89 | 60.3 | 41 |
+| brownout_band | 15 | 26.8 | 107 |
+| free_unconnected fault (efficiency) | 10 | 13.2 | 79 |
+| offset | 30 | 8.5 | 17 |
+| source_stop | 5 | 7.8 | 94 |
 | brownout_dip | 5 | 7.8 | 94 |
-| en_step | 5 | 7.3 | 87 |
-| holdoff_disconnected fault (holdoff) | 5 | 5.1 | 61 |
-| holdoff | 5 | 3.9 | 47 |
-| switch and logic faults (model and logic benches) | 3 | 2.8 | 55 |
-| cold_start_weak | 5 | 1.6 | 19 |
-| core_offset (drawn core) | 5 | 1.3 | 16 |
-| cold_start | 5 | 1.0 | 12 |
-| por, reverse, quiescent, reference and the reference fault | 22 | 1.8 | |
-| all simulations | 210 | 155.5 | |
+| en_step | 5 | 7.6 | 91 |
+| holdoff | 5 | 4.7 | 56 |
+| holdoff_disconnected fault (holdoff) | 5 | 4.3 | 52 |
+| switch and logic faults (model and logic benches) | 3 | 2.0 | 41 |
+| cold_start_weak | 5 | 1.4 | 17 |
+| core_offset (drawn core) | 5 | 1.0 | 12 |
+| cold_start | 5 | 1.0 | 11 |
+| por, reverse, quiescent, reference and the reference fault | 22 | 1.6 | |
+| all simulations | 210 | 148.2 | |
 
 The model, logic, flow and sizing benches are commands, which this table does not count. The same efficiency run took
 31 s alone on this machine, so most of the growth over the 28 s of the earlier run on commit 5b6c14f is the load of
