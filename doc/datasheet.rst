@@ -37,7 +37,8 @@ Pins
      - Substrate, switches and control.
    * - EN
      - input
-     - Static enable at VDDC levels. Low keeps the rectifier passive and the reference and comparators off.
+     - Static enable at VDDC levels. Low keeps the rectifier passive and the reference and comparators off. Take it
+       low only while the source is idle (see Peak device voltage).
    * - TRIM1, TRIM0
      - input
      - Static trim of both comparators' turn-off threshold at VDDC levels (see Trim).
@@ -158,7 +159,7 @@ reference, the power-on detector and the control logic's cells as schematics wit
      - -20 to 20
      - -7.99 to 11.46
      - mV
-     - schematic of the core
+     - extracted core
    * - Power-on rising threshold
      - VDDC ramp, every corner
      - 0.8 to 1.05
@@ -166,7 +167,7 @@ reference, the power-on detector and the control logic's cells as schematics wit
      - V
      - schematic
    * - Power-on hysteresis
-     - every corner
+     - every corner, rising on a 100 ms or 5 ms ramp, falling at 0.36 V/ms
      - at least 40
      - 70.8 (ff_hot)
      - mV
@@ -235,7 +236,8 @@ again.
 
 The thresholds below were read on a ramp of VDDC from 0 V to 1.8 V in 100 ms and in 5 ms, each followed by a fall to
 0 V, on the schematic of the power-on detector (``make plots-por``, which runs ``signoff sim signoff/bound.toml por
---corner tt,ss_cold,ff_hot,sf_hot,fs_cold --samples 0``, on commit 488bcae).
+--corner tt,ss_cold,ff_hot,sf_hot,fs_cold --samples 0``, on commit 488bcae). A slower fall raises the falling
+threshold, so the hysteresis of a slowly discharging store is smaller than this table gives.
 
 .. list-table::
    :header-rows: 1
@@ -307,8 +309,8 @@ Offset and trim
 
 The turn-off threshold of each comparator sets when its switch opens. A threshold above zero lets a reverse current
 build up before the switch opens, and a threshold below zero opens it early and leaves the rest of the half-cycle to the
-body diode. Over 30 mismatch samples at tt, on the schematic of the core, the offset has a mean of 1.74 mV and a sigma
-of 3.25 mV, so the mean plus and minus three sigma spans -8.00 mV to 11.48 mV (``make plots-offset``, which runs
+body diode. Over 30 mismatch samples at tt, on the core's layout extraction, the offset has a mean of 1.74 mV and a
+sigma of 3.25 mV, so the mean plus and minus three sigma spans -8.00 mV to 11.48 mV (``make plots-offset``, which runs
 ``signoff sim signoff/bound.toml offset --corner tt --samples 30``, on commit 488bcae).
 
 .. image:: figures/offset.png
@@ -413,12 +415,14 @@ Peak device voltage
 -------------------
 
 MP1, MP2, MN1 and MN2 are the kit's 1.8 V devices, whose models SkyWater's Device Details (sections 1.8V NMOS FET and
-1.8V PMOS FET) give as valid up to 1.95 V across any two terminals. A nominal part stays under that limit, but a part
-whose comparators turn off late does not. Its switch opens with current flowing back from VSTORE, the coil then drives
-the opposite drain about 0.65 V below VSS through a body diode, and the PMOS pair sees VSTORE plus that drop. At tt the
-trim run above reads 1.55 V to 1.67 V for a nominal part, 1.75 V to 1.91 V for a part 14 mV early and 2.12 V to 2.17 V
-for a part 14 mV late, into 1.5 V, at every trim code. The row ``peak_voltage`` judges this at VSTORE 1.7 V and is not
-met (see Unmet rows). Keep VSTORE as low as your load allows, and trim a late part to code 11, to reduce the stress.
+1.8V PMOS FET) give as valid up to 1.95 V across any two terminals. A nominal part stays under that limit while EN is
+held. Taking EN low at the peak of a conduction exceeds it, because the conducting switch then opens with current
+flowing. A part whose comparators turn off late exceeds it too. Its switch opens with current flowing back from VSTORE,
+the coil then drives the opposite drain about 0.65 V below VSS through a body diode, and the PMOS pair sees VSTORE plus
+that drop. At tt the trim run above reads 1.55 V to 1.67 V for a nominal part, 1.75 V to 1.91 V for a part 14 mV early
+and 2.12 V to 2.17 V for a part 14 mV late, into 1.5 V, at every trim code. The row ``peak_voltage`` judges this at
+VSTORE 1.7 V and is not met (see Unmet rows). Keep VSTORE as low as your load allows, and trim a late part to code 11,
+to reduce the stress.
 
 Control logic
 -------------

@@ -227,3 +227,8 @@ the design carries and the run that covers it. Where that run does not exist yet
      - The transistor benches simulate the flow's cells in ``spice/bound_ctrl.spice`` at every supply that they run:
        rows ``brownout_band_stuck`` and ``brownout_band_reverse`` hold VSTORE at 0.85 V to 1.05 V, and ``en_step_ons``
        raises EN at 1.1 V, at every corner.
+   * - R27
+     - EN falling inside a conduction opens the switch with current flowing, lifting the PMOS pair above 1.95 V.
+     - Costs margin
+     - None in the circuit; the Datasheet says to take EN low only with the source idle.
+     - No bench.

@@ -86,7 +86,7 @@ their defaults, which are the design's own figures.
      - BIAS_EN to BIAS_OK in the same run
      - 57 us
    * - ``VRISE``, ``VFALL``
-     - Power-on thresholds
+     - Power-on thresholds. A slower fall raises VFALL
      - bound_por on a ramp of 18 mV/ms up and 0.36 V/ms down
      - 0.877 V, 0.766 V
    * - ``VTH_P``, ``SLOPE``

@@ -50,7 +50,7 @@ schematics with junction areas and estimated wire loads.
 | VSTORE | power | Rectified output, supply of the PMOS pair and its n-well, 1.1 V to 1.8 V in operation |
 | VDDC | power | Control supply, tied to VSTORE on the patch |
 | VSS | ground | Substrate, switches and control |
-| EN | input | Static enable. Low keeps the rectifier passive and cuts the comparators and the reference. The power-on detector still runs, so the control then draws 2.2 nA at tt and 1.5 V and 33.7 nA at ff_hot and 1.8 V (the quiescent bench with EN tied low, on commit 6b373b0) |
+| EN | input | Static enable. Low keeps the rectifier passive and cuts the comparators and the reference. The power-on detector still runs, so the control then draws 2.2 nA at tt and 1.5 V and 33.7 nA at ff_hot and 1.8 V (the quiescent bench with EN tied low, on commit 6b373b0). Take it low only while the source is idle (see the Datasheet, section Peak device voltage). |
 | TRIM1, TRIM0 | input | Static trim of both comparators' turn-off threshold: 00 untrimmed, 01 one step (about 4 mV) earlier, 10 one step later, 11 two steps earlier |
 | PGOOD | output | High while VDDC is above the power-on threshold |
 
