@@ -545,6 +545,16 @@ The sizing bench's delay error moved from 4.76 % to 6.17 % when its bias sinks m
    53 ns is half a step, so the delay error is resolved to about 1.5 points. Nothing in the circuit changed, and the
    row holds the error to 15 %.
 
+CI took 207.6 CPU-minutes on commit 1ccff69, over its budget of 160.
+   That commit changed documents only, and each bench took 1.3 to 1.7 times as long a run as in the CI run on commit
+   138b016 (147.1 CPU-minutes): an efficiency run, 41 s there with eight at a time, took 57 s. The host had slowed. The same
+   efficiency deck at tt, run alone on that clone, took 31.9 s, then 42 s and 54 s within the next hour, and 29.5 s
+   half an hour later. Eight copies at once took 34 s to 52 s each. The benches were not shortened for it. A trial of
+   the efficiency bench at steps of up to 5 us on the same commit halved its time at tt, and all 89 runs read the same
+   turn-ons per cycle, but the stressed runs at VSTORE 1.7 V moved: the late part read 1.71 V in place of 2.39 V at tt
+   and 2.30 V at sf_hot, and 7 of the 10 peak_voltage runs missed 1.95 V in place of all 10. The steps stay at 2 us,
+   with which every row was judged before.
+
 Model
 -----
 
